@@ -1,0 +1,51 @@
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+ENGINE_RTL := rtl/gaincal_engine.sv rtl/gaincal_coefficients.sv rtl/gaincal_correction.sv
+ESTIMATOR_RTL := rtl/gaincal_estimator.sv rtl/gaincal_divider.sv
+IVERILOG := iverilog -g2012 -Wall
+
+.PHONY: all netlist rtl lint-rtl test signoff check tt clean
+
+all: netlist rtl
+
+netlist: $(NETLISTS)
+
+# xschem folds the subcircuits of child schematics into the parent netlist,
+# so any schematic change remakes every netlist
+build/xschem/%.spice: xschem/%.sch $(SCHEMATICS) $(wildcard xschem/*.sym) xschem/xschemrc
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) -o build/xschem -N $*.spice $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+	@! grep -q '^\*\*.subckt' $@ || { echo "$@ is not a subcircuit"; exit 1; }
+
+rtl: build/rtl/gaincal_cosim.vvp build/rtl/estimator_bench.vvp
+
+# the wrapper goes first so that its timescale carries over to the engine
+build/rtl/gaincal_cosim.vvp: rtl/gaincal_cosim.sv $(ENGINE_RTL)
+	@mkdir -p build/rtl
+	$(IVERILOG) -Wno-timescale -s gaincal_cosim -o $@ $^
+
+build/rtl/estimator_bench.vvp: benches/estimator_tb.sv $(ESTIMATOR_RTL)
+	@mkdir -p build/rtl
+	$(IVERILOG) -Wno-timescale -s estimator_tb -o $@ $^
+
+lint-rtl:
+	yosys -q -p "read_slang $(ENGINE_RTL) --top gaincal_engine; synth -top gaincal_engine"
+	yosys -q -p "read_slang $(ESTIMATOR_RTL) --top gaincal_estimator; synth -top gaincal_estimator"
+
+test: all
+	python3 -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+check: all test signoff
+	@echo "== signoff/pending"; cat signoff/pending
+
+tt: all
+	signoff sim signoff/gaincal.toml adc --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and hand
+calculation with small numpy models of the stage equations. No transistor
+simulation was part of the review. Each finding below was fixed in the plan;
+the last column names what in this project now exercises the fix, or says that
+it is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The flash latched with the even stages, while stage 6's outputs were
+       shorted in reset, so the flash code was constant and stage 6 calibrated
+       to a zero DAC step.
+     - serious
+     - The flash latches on the falling ph1e with the odd stages. The engine
+       captures sample n at clk edges n+1 (stages 1, 2), n+2 (3, 4), n+3 (5, 6)
+       and n+4 (flash).
+     - ``make review-flash`` (stage 6 and the flash, the flash code must step
+       through 0 to 3); rows convert_tt and convert.
+   * - 2
+     - Force lines changed in the middle of stage 2's amplify phase, leaving
+       too little time to settle a DAC step and booking settings to the wrong
+       conversion.
+     - serious
+     - Force and calibration settings are held in latches that are
+       transparent only in the stage's own sampling phase.
+     - ``make review-force`` (stage 2 at ss_hot with force_d toggled 35 ns
+       into ph1, residue equal to the static case within 0.1%).
+   * - 3
+     - Calibration readings at plus and minus Vref/2 sat exactly on back-end
+       thresholds, so every DAC step came out as one flash step.
+     - serious
+     - Interstage gain 2.4, ABBA pairs, 64 averaged pairs with fractional
+       bits and a 0.5 LSB triangle on the input. The transistor run takes its
+       coefficients from the stage bench through the engine's estimator.
+     - tests/test_estimator.py (readings 1.25 mV inside a flash threshold);
+       the adc bench's stage bench.
+   * - 4
+     - With an interstage gain of 2 and a 50 dB OTA, one raw step was wider
+       than an output LSB, which gave missing codes.
+     - serious
+     - Cs:Cf = 7:5, gain 2.4, thresholds at plus and minus 0.30 Vref.
+     - tests/test_correction.py (dense ramp at a 50 dB OTA, no missing code,
+       DNL within 0.5 LSB).
+   * - 5
+     - The flash count used as F gave 2 LSB of offset and lost codes 0 and 1.
+     - minor
+     - F is the count minus 2 and X = F + 0.5 + the sum of the stage terms.
+     - tests/test_correction.py (code mapping at mid-scale and both ends).
+   * - 6
+     - In the amplify phase the summing nodes are isolated, so the operating
+       point put them far from VCMI and the AC analysis linearised a dead OTA.
+     - serious
+     - The ota bench alone ties each summing node to VCMI through 1 GOhm, and
+       prints the summing-node voltage beside VCMI.
+     - ota bench (vsum_v and vcmi_v at every corner).
+   * - 7
+     - A telescopic cascode sized for gain alone had 80 to 84 degrees of
+       phase margin, above the 75 degree limit.
+     - serious
+     - The non-dominant pole is placed at 2.2 to 3.2 times the crossover
+       through the nfet cascode's size.
+     - ota bench pm_deg at every corner.
+   * - 8
+     - A wide lvt pair made the summing-node capacitance and the feedback
+       factor worse than budgeted.
+     - minor
+     - Budget gm/Id near 12 at L near 0.4 um, Cp about 60 fF, beta about 0.33.
+     - ota bench prints csum_ff.
+   * - 9
+     - The adc bench was estimated at 21 CPU minutes a corner.
+     - serious
+     - The in-run calibration conversions are dropped, the adc bench was first
+       timed on a short run, and a maximum time step is set.
+     - The README records the measured CPU time of the adc bench.
+   * - 10
+     - Calibration sampling shifts the OTA's input common mode, so the gain is
+       measured at another operating point.
+     - minor
+     - No change to the circuit at the time; the transistor coefficients come
+       from normal sampling with forced decisions. Finding 12 later changed
+       calibration sampling.
+     - The stage bench prints the summing-node common mode in both modes.
+
+Later findings
+--------------
+
+A second reading of the plan, again without simulation, gave two more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - While stage 6 is calibrated with the input at zero, a 2 mV OTA offset in
+       stage 1 grows by 2.4^4 through stages 2 to 5, so stage 6 samples about
+       0.4 Vref. Its d = 0 residue clips the flash and its DAC step reads about
+       2.0 steps instead of 2.8. The model rows vary only capacitor mismatch.
+     - serious
+     - Open. The calibration sequencer, which is not built yet, must force the
+       earlier stages to d = 0 with Cs sampling VCM on both sides, and the
+       model's calibration runs must include seeded OTA offsets.
+     - Listed in signoff/pending until the sequencer and the model exist.
+   * - 12
+     - With Cs sampling VCM on one side and a reference on the other, the
+       calibration input carries 125 mV of common mode, which moves the
+       outputs above their headroom at ss_cold.
+     - serious
+     - Fixed in the circuit. In calibration mode Cs samples the ladder taps at
+       VCM + 125 mV and VCM - 125 mV, swapped by cal_sign, so the common mode
+       stays at VCM.
+     - mdac_core (switches scp and scn); the stage bench in both modes.

@@ -1,0 +1,61 @@
+"""Loop gain from Tian's double injection, and the figures read from it."""
+
+import numpy as np
+
+
+class LoopError(ValueError):
+    pass
+
+
+def tian(v_voltage, i_voltage, v_current, i_current):
+    """Loop gain T from the two injection runs at one break point.
+
+    v_* is the voltage on the load side of the break and i_* the current through the probe
+    source from the load side to the driver side, in the voltage run and in the current run.
+    T is positive at low frequency for negative feedback.
+    """
+    arrays = [np.asarray(x, dtype=complex) for x in (v_voltage, i_voltage, v_current, i_current)]
+    if len({a.shape for a in arrays}) != 1 or arrays[0].size == 0:
+        raise LoopError("injection runs differ in length or are empty")
+    a, b, c, d = arrays
+    return -1.0 / (1.0 - 1.0 / (2.0 * (b * c - a * d) + a + d))
+
+
+def crossover(frequency, gain):
+    """Frequency and phase margin where |gain| first falls through 1."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.size != gain.size or frequency.size < 2:
+        raise LoopError("frequency and gain differ in length")
+    if not np.all(np.diff(frequency) > 0):
+        raise LoopError("frequency does not rise")
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise LoopError("loop gain is below 1 at the lowest frequency")
+    below = np.nonzero(magnitude <= 1)[0]
+    if below.size == 0:
+        raise LoopError("loop gain never falls to 1")
+    k = below[0]
+    phase = np.unwrap(np.angle(gain))
+    phase -= 2 * np.pi * np.round(phase[0] / (2 * np.pi))
+    # negative feedback lies within about 90 degrees of 0 at the lowest frequency, where a bias
+    # resistor on the summing nodes can add some lead
+    if not -0.6 * np.pi < phase[0] < 0.45 * np.pi:
+        raise LoopError("loop gain is not negative feedback at the lowest frequency")
+    log_f = np.log10(frequency[k - 1 : k + 1])
+    log_m = np.log10(magnitude[k - 1 : k + 1])
+    fraction = log_m[0] / (log_m[0] - log_m[1])
+    f_cross = 10 ** (log_f[0] + fraction * (log_f[1] - log_f[0]))
+    phase_cross = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
+    return f_cross, 180.0 + np.degrees(phase_cross)
+
+
+def low_frequency_gain_db(frequency, output, summing, at=1e5):
+    """OTA gain from the summing-node difference to the output difference, read at one frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    if at < frequency[0] or at > frequency[-1]:
+        raise LoopError(f"{at} Hz lies outside the sweep")
+    k = int(np.argmin(np.abs(np.log(frequency / at))))
+    if abs(summing[k]) == 0:
+        raise LoopError("no signal on the summing nodes")
+    return 20 * np.log10(abs(output[k]) / abs(summing[k]))

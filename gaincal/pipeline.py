@@ -1,0 +1,306 @@
+"""Stage equations of the converter and a bit-exact twin of the engine's arithmetic.
+
+Voltages are differential, in volts. Back-end values (B, X and the coefficients)
+are in flash steps, one flash step being Vref/2 at the flash input.
+"""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+VREF = 0.5
+FLASH_STEP = VREF / 2
+LSB = 2 * VREF / 256
+STAGES = 6
+RATIO = 1.4
+THRESHOLD = 0.30 * VREF
+FLASH_THRESHOLDS = (-VREF / 2, 0.0, VREF / 2)
+
+# fixed-point formats of the engine
+D_FRAC, D_WIDTH = 10, 20
+G_FRAC, G_WIDTH = 16, 18
+S_FRAC, S_WIDTH = 24, 24
+B_FRAC, B_WIDTH = 16, 32
+P_FRAC, P_WIDTH = 16, 27
+X_WIDTH = 26
+PAIRS = 64
+
+
+class PipelineError(ValueError):
+    pass
+
+
+def settling_factor(ota_gain_db, beta=1 / 3):
+    """Closed-loop factor 1 / (1 + 1/(A beta)) of a stage with finite OTA gain."""
+    loop = 10 ** (ota_gain_db / 20) * beta
+    return 1 / (1 + 1 / loop)
+
+
+@dataclass
+class Stage:
+    factor: float = 1.0
+    ratio: float = RATIO
+    threshold_hi: float = THRESHOLD
+    threshold_lo: float = -THRESHOLD
+
+    @property
+    def gain(self):
+        return (1 + self.ratio) * self.factor
+
+    def decide(self, vin):
+        hi = (vin > self.threshold_hi).astype(int)
+        lo = (vin > self.threshold_lo).astype(int)
+        return hi, lo
+
+    def residue(self, vin, d, cal_sign=None):
+        # in calibration mode Cs samples +Vref/2 (cal_sign 0) or -Vref/2 instead of the input
+        if cal_sign is None:
+            sampled = (1 + self.ratio) * vin
+        else:
+            sampled = vin + self.ratio * (VREF / 2 if cal_sign == 0 else -VREF / 2)
+        return self.factor * (sampled - self.ratio * d * VREF)
+
+
+@dataclass
+class Pipeline:
+    stages: list = field(default_factory=lambda: [Stage() for _ in range(STAGES)])
+    flash_thresholds: tuple = FLASH_THRESHOLDS
+
+    @classmethod
+    def with_ota_gain(cls, ota_gain_db, beta=1 / 3):
+        factor = settling_factor(ota_gain_db, beta)
+        return cls([Stage(factor=factor) for _ in range(STAGES)])
+
+    def exact_coefficients(self):
+        """Dp, Dm and G in flash steps, as a perfect calibration would find them."""
+        gains = np.array([stage.gain for stage in self.stages])
+        steps = []
+        for index, stage in enumerate(self.stages):
+            back_gain = np.prod(gains[index + 1:])
+            steps.append(stage.ratio * stage.factor * VREF / FLASH_STEP * back_gain)
+        steps = np.array(steps)
+        return steps.copy(), steps.copy(), gains
+
+    def convert(self, vin, calibrate=None):
+        """Decisions of every stage and the flash for inputs vin.
+
+        calibrate is (stage index from 1, cal_sign, forced d) or None. Returns
+        hi and lo (samples by stage), the flash thermometer bits (samples by 3)
+        and the flash input voltage.
+        """
+        v = np.atleast_1d(np.asarray(vin, dtype=float)).copy()
+        hi_bits = np.zeros((v.size, STAGES), dtype=int)
+        lo_bits = np.zeros((v.size, STAGES), dtype=int)
+        for index, stage in enumerate(self.stages):
+            if calibrate is not None and calibrate[0] == index + 1:
+                _, cal_sign, forced = calibrate
+                hi = np.full(v.size, int(forced == 1))
+                lo = np.full(v.size, int(forced >= 0))
+                v = stage.residue(v, hi + lo - 1, cal_sign)
+            else:
+                hi, lo = stage.decide(v)
+                v = stage.residue(v, hi + lo - 1)
+            hi_bits[:, index] = hi
+            lo_bits[:, index] = lo
+        flash = np.stack([(v > threshold).astype(int) for threshold in self.flash_thresholds], axis=1)
+        return hi_bits, lo_bits, flash, v
+
+
+def decisions(hi, lo):
+    return np.asarray(hi) + np.asarray(lo) - 1
+
+
+def flash_value(flash):
+    return np.sum(np.asarray(flash), axis=-1) - 2
+
+
+def reconstruct(hi, lo, flash, dp, dm, first=1):
+    """X (or B for first > 1) in flash steps, from stage `first` onward."""
+    d = decisions(hi, lo)
+    x = flash_value(flash) + 0.5
+    for index in range(first - 1, STAGES):
+        x = x + np.where(d[:, index] > 0, dp[index], 0.0) - np.where(d[:, index] < 0, dm[index], 0.0)
+    return x
+
+
+def output_code(x, gains):
+    code = np.floor(128 + 64 * np.asarray(x) / np.prod(gains))
+    return np.clip(code, 0, 255).astype(int)
+
+
+def triangle(count, period, amplitude):
+    phase = ((np.arange(count) + 0.5) / period) % 1.0
+    return amplitude * (4 * np.abs(phase - 0.5) - 1)
+
+
+def abba(pairs):
+    """Setting of each conversion in ABBA order, 0 for A and 1 for B."""
+    return np.tile([0, 1, 1, 0], (pairs + 1) // 2)[: 2 * pairs]
+
+
+def calibration_sums(pipeline, stage, coefficients, vin=0.0, pairs=PAIRS, dither=LSB / 2, period=64):
+    """Sums of the back-end readings of one stage's four settings, in engine format.
+
+    Each pair of settings alternates in ABBA order over 2 * pairs conversions
+    while the input carries a triangle of `dither` peak to peak. coefficients
+    are the integer Dp and Dm registers that rebuild B from the stages behind.
+    """
+    dp_reg, dm_reg = coefficients
+    order = abba(pairs)
+    sums = {}
+    for cal_sign, settings in ((0, (0, 1)), (1, (0, -1))):
+        inputs = vin + triangle(2 * pairs, period, dither / 2)
+        for slot, forced in enumerate(settings):
+            chosen = inputs[order == slot]
+            hi, lo, flash, _ = pipeline.convert(chosen, calibrate=(stage, cal_sign, forced))
+            readings = reconstruct_fixed(hi, lo, flash, dp_reg, dm_reg, first=stage + 1)
+            sums[(cal_sign, forced)] = int(np.sum(readings))
+    scale = 1 << (B_FRAC - D_FRAC - int(np.log2(pairs)))
+    return [sums[key] * scale for key in ((0, 0), (0, 1), (1, -1), (1, 0))]
+
+
+def flash_input(pipeline, stage, cal_sign, forced, vin):
+    return pipeline.convert([vin], calibrate=(stage, cal_sign, forced))[3][0]
+
+
+def place_reading(pipeline, stage, cal_sign, forced, inside, vin=0.0):
+    """Input offset that puts one calibration reading `inside` volts from a flash threshold.
+
+    inside is positive to sit just above the nearest threshold and negative
+    to sit just below it.
+    """
+    slope = pipeline.stages[stage - 1].factor
+    for index, other in enumerate(pipeline.stages):
+        if index != stage - 1:
+            slope *= other.gain
+    thresholds = np.array(pipeline.flash_thresholds)
+    for _ in range(8):
+        level = flash_input(pipeline, stage, cal_sign, forced, vin)
+        nearest = thresholds[np.argmin(np.abs(thresholds - level))]
+        error = nearest + inside - level
+        if abs(error) < 1e-9:
+            return vin
+        vin += error / slope
+    raise PipelineError(f"stage {stage}: reading did not settle beside a flash threshold")
+
+
+# bit-exact twin of the engine
+
+def to_fixed(value, frac, width, signed=False):
+    integer = int(np.floor(value * (1 << frac) + 0.5))
+    low, high = (-(1 << (width - 1)), (1 << (width - 1)) - 1) if signed else (0, (1 << width) - 1)
+    if not low <= integer <= high:
+        raise PipelineError(f"{value} does not fit {width} bits with {frac} fractional")
+    return integer
+
+
+def saturate(value, width):
+    return min(max(value, 0), (1 << width) - 1)
+
+
+def round_shift(value, shift):
+    return (value + (1 << (shift - 1))) >> shift
+
+
+def design_registers():
+    dp = [to_fixed(2.8 * 2.4 ** (STAGES - k), D_FRAC, D_WIDTH) for k in range(1, STAGES + 1)]
+    gains = [to_fixed(2.4, G_FRAC, G_WIDTH)] * STAGES
+    return {"dp": dp, "dm": list(dp), "g": gains, "s": scale_register(gains)}
+
+
+def back_product(gains, stage):
+    product = 1 << P_FRAC
+    for gain in gains[stage:]:
+        product = saturate(round_shift(product * gain, G_FRAC), P_WIDTH)
+    return product
+
+
+def divide(numerator, denominator, width):
+    if denominator == 0:
+        return (1 << width) - 1
+    return saturate(numerator // denominator, width)
+
+
+def scale_register(gains):
+    product = round_shift(gains[0] * back_product(gains, 1), G_FRAC)
+    return divide((1 << 47) + product, 2 * product, S_WIDTH)
+
+
+def estimate(stage, gains, b_zero_pos, b_plus, b_minus, b_zero_neg):
+    """Dp, Dm, G and the scale 64/prod(G_stage..G_6), as the estimator computes them."""
+    if not 1 <= stage <= STAGES:
+        raise PipelineError(f"stage {stage} out of range")
+    shift = B_FRAC - D_FRAC
+    dp = saturate(round_shift(b_zero_pos - b_plus, shift), D_WIDTH)
+    dm = saturate(round_shift(b_minus - b_zero_neg, shift), D_WIDTH)
+    product = back_product(gains, stage)
+    numerator = 3 * (dp + dm) * (1 << (2 * G_FRAC - D_FRAC + 1)) + 7 * product
+    gain = divide(numerator, 14 * product, G_WIDTH)
+    total = round_shift(gain * product, G_FRAC)
+    scale = divide((1 << 47) + total, 2 * total, S_WIDTH)
+    return dp, dm, gain, scale
+
+
+def reconstruct_fixed(hi, lo, flash, dp, dm, first=1):
+    d = decisions(np.atleast_2d(hi), np.atleast_2d(lo))
+    x = flash_value(np.atleast_2d(flash)) * (1 << D_FRAC) + (1 << (D_FRAC - 1))
+    x = x.astype(np.int64)
+    for index in range(first - 1, STAGES):
+        x = x + np.where(d[:, index] > 0, dp[index], 0) - np.where(d[:, index] < 0, dm[index], 0)
+    return x
+
+
+def correct_fixed(hi, lo, flash, registers):
+    """Output code of the engine for aligned decisions."""
+    x = reconstruct_fixed(hi, lo, flash, registers["dp"], registers["dm"])
+    y = (x * registers["s"]) >> (D_FRAC + S_FRAC)
+    return np.clip(128 + y, 0, 255).astype(int)
+
+
+def calibrate_fixed(pipeline, vin=0.0, pairs=PAIRS, dither=LSB / 2, period=64, offsets=None):
+    """Foreground calibration from stage 6 back to 1 through the estimator twin."""
+    registers = design_registers()
+    for stage in range(STAGES, 0, -1):
+        offset = vin if offsets is None else offsets[stage]
+        sums = calibration_sums(pipeline, stage, (registers["dp"], registers["dm"]), offset, pairs, dither, period)
+        dp, dm, gain, scale = estimate(stage, registers["g"], *sums)
+        registers["dp"][stage - 1] = dp
+        registers["dm"][stage - 1] = dm
+        registers["g"][stage - 1] = gain
+        if stage == 1:
+            registers["s"] = scale
+    return registers
+
+
+def serial_words(registers):
+    """Coefficient words in load order, each as (value, width)."""
+    words = []
+    for stage in range(STAGES):
+        words += [(registers["dp"][stage], D_WIDTH), (registers["dm"][stage], D_WIDTH)]
+    words += [(gain, G_WIDTH) for gain in registers["g"]]
+    words.append((registers["s"], S_WIDTH))
+    return words
+
+
+def serial_bits(registers):
+    bits = []
+    for value, width in serial_words(registers):
+        if not 0 <= value < (1 << width):
+            raise PipelineError(f"{value} does not fit {width} bits")
+        bits += [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
+    return bits
+
+
+WORD_NAMES = [f"{name}{stage}" for stage in range(1, STAGES + 1) for name in ("dp", "dm")] + [
+    f"g{stage}" for stage in range(1, STAGES + 1)] + ["s"]
+
+
+def write_coefficients(path, registers):
+    """Coefficient file of the co-simulation wrapper: one hex word a line, in load order."""
+    lines = []
+    for name, (value, width) in zip(WORD_NAMES, serial_words(registers)):
+        if not 0 <= value < (1 << width):
+            raise PipelineError(f"{name} = {value} does not fit {width} bits")
+        lines.append(f"{value:06x} // {name}")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")

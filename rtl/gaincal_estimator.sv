@@ -1,0 +1,132 @@
+module gaincal_estimator (
+    input  logic                    clk,
+    input  logic                    rst_n,
+    input  logic                    start,
+    input  logic [2:0]              stage,
+    input  logic [6:1][17:0]        gain_in,
+    input  logic signed [31:0]      b_zero_pos,
+    input  logic signed [31:0]      b_plus,
+    input  logic signed [31:0]      b_minus,
+    input  logic signed [31:0]      b_zero_neg,
+    output logic                    busy,
+    output logic                    done,
+    output logic [19:0]             dp,
+    output logic [19:0]             dm,
+    output logic [17:0]             gain,
+    output logic [23:0]             scale
+);
+
+    // B inputs are the sums of 64 readings with 10 fractional bits,
+    // read as averages with 16 fractional bits
+    typedef enum logic [2:0] {Idle, Product, GainStart, GainWait, ScaleStart, ScaleWait} state_t;
+
+    state_t              state;
+    logic [2:0]          index;
+    logic [26:0]         product;
+    logic                divide_start;
+    logic                divide_busy;
+    logic [47:0]         numerator;
+    logic [31:0]         denominator;
+    logic [47:0]         quotient;
+
+    gaincal_divider divider (
+        .clk, .rst_n, .start(divide_start), .numerator, .denominator,
+        .busy(divide_busy), .quotient
+    );
+
+    function automatic logic [19:0] step(input logic signed [31:0] upper, input logic signed [31:0] lower);
+        logic signed [32:0] difference;
+        logic signed [26:0] rounded;
+        difference = 33'(upper) - 33'(lower) + 33'sd32;
+        rounded = difference[32:6];
+        if (rounded < 0)
+            return '0;
+        else if (rounded > 27'sd1048575)
+            return '1;
+        else
+            return rounded[19:0];
+    endfunction
+
+    logic [44:0] product_next;
+    logic [44:0] total_next;
+
+    assign product_next = (45'(product) * 45'(gain_in[index]) + 45'd32768) >> 16;
+    assign total_next = (45'(gain) * 45'(product) + 45'd32768) >> 16;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state <= Idle;
+            index <= '0;
+            product <= '0;
+            dp <= '0;
+            dm <= '0;
+            gain <= '0;
+            scale <= '0;
+            busy <= 1'b0;
+            done <= 1'b0;
+            divide_start <= 1'b0;
+            numerator <= '0;
+            denominator <= '0;
+        end else begin
+            divide_start <= 1'b0;
+            case (state)
+                Idle: begin
+                    if (start) begin
+                        dp <= step(b_zero_pos, b_plus);
+                        dm <= step(b_minus, b_zero_neg);
+                        product <= 27'd65536;
+                        index <= stage + 3'd1;
+                        busy <= 1'b1;
+                        done <= 1'b0;
+                        state <= Product;
+                    end
+                end
+
+                // product of the gains behind the stage
+                Product: begin
+                    if (index == 3'd7 || index == 3'd0) begin
+                        state <= GainStart;
+                    end else begin
+                        product <= (product_next > 45'd134217727) ? 27'd134217727 : product_next[26:0];
+                        index <= index + 3'd1;
+                    end
+                end
+
+                // G = 3 (Dp + Dm) / (7 P), rounded
+                GainStart: begin
+                    numerator <= (((48'(dp) + 48'(dm)) * 48'd3) << 23) + 48'(product) * 48'd7;
+                    denominator <= 32'(product) * 32'd14;
+                    divide_start <= 1'b1;
+                    state <= GainWait;
+                end
+
+                GainWait: begin
+                    if (!divide_start && !divide_busy) begin
+                        gain <= (quotient > 48'd262143) ? 18'd262143 : quotient[17:0];
+                        state <= ScaleStart;
+                    end
+                end
+
+                // S = 64 / (G P), rounded
+                ScaleStart: begin
+                    numerator <= (48'd1 << 47) + 48'(total_next);
+                    denominator <= 32'(total_next) * 32'd2;
+                    divide_start <= 1'b1;
+                    state <= ScaleWait;
+                end
+
+                ScaleWait: begin
+                    if (!divide_start && !divide_busy) begin
+                        scale <= (quotient > 48'd16777215) ? 24'd16777215 : quotient[23:0];
+                        busy <= 1'b0;
+                        done <= 1'b1;
+                        state <= Idle;
+                    end
+                end
+
+                default: state <= Idle;
+            endcase
+        end
+    end
+
+endmodule

@@ -1,0 +1,159 @@
+import numpy as np
+import pytest
+
+from gaincal import pipeline as p
+
+INSIDE = 1.25e-3
+
+
+def histogram_dnl(codes):
+    counts = np.bincount(codes, minlength=256)
+    inner = counts[1:255]
+    return int(np.sum(counts == 0)), float(np.max(np.abs(inner / inner.mean() - 1)))
+
+
+def exact_registers(pipe):
+    dp, dm, gains = pipe.exact_coefficients()
+    registers = {
+        "dp": [p.to_fixed(value, p.D_FRAC, p.D_WIDTH) for value in dp],
+        "dm": [p.to_fixed(value, p.D_FRAC, p.D_WIDTH) for value in dm],
+        "g": [p.to_fixed(value, p.G_FRAC, p.G_WIDTH) for value in gains],
+    }
+    registers["s"] = p.scale_register(registers["g"])
+    return registers
+
+
+def spread_pipeline(seed):
+    rng = np.random.default_rng(seed)
+    return p.Pipeline([p.Stage(factor=p.settling_factor(gain)) for gain in rng.uniform(46, 54, p.STAGES)])
+
+
+def test_ramp_at_50db_with_exact_coefficients():
+    pipe = p.Pipeline.with_ota_gain(50)
+    ramp = np.linspace(-p.VREF, p.VREF, 256 * 400)
+    hi, lo, flash, _ = pipe.convert(ramp)
+    dp, dm, gains = pipe.exact_coefficients()
+    missing, dnl = histogram_dnl(p.output_code(p.reconstruct(hi, lo, flash, dp, dm), gains))
+    assert missing == 0
+    assert dnl <= 0.5
+    missing, dnl = histogram_dnl(p.correct_fixed(hi, lo, flash, exact_registers(pipe)))
+    assert missing == 0
+    assert dnl <= 0.5
+
+
+def test_ramp_at_50db_with_design_values_is_worse():
+    pipe = p.Pipeline.with_ota_gain(50)
+    ramp = np.linspace(-p.VREF, p.VREF, 256 * 400)
+    _, exact = histogram_dnl(p.correct_fixed(*pipe.convert(ramp)[:3], exact_registers(pipe)))
+    _, design = histogram_dnl(p.correct_fixed(*pipe.convert(ramp)[:3], p.design_registers()))
+    assert design > exact + 0.1
+
+
+@pytest.mark.parametrize("vin, code", [
+    (0.5 * p.LSB, 128),
+    (-0.5 * p.LSB, 127),
+    (-p.VREF + 0.5 * p.LSB, 0),
+    (p.VREF - 0.5 * p.LSB, 255),
+    (-p.VREF + 1.5 * p.LSB, 1),
+    (p.VREF - 1.5 * p.LSB, 254),
+])
+def test_code_mapping(vin, code):
+    ideal = p.Pipeline()
+    assert p.correct_fixed(*ideal.convert([vin])[:3], p.design_registers())[0] == code
+    finite = p.Pipeline.with_ota_gain(50)
+    dp, dm, gains = finite.exact_coefficients()
+    hi, lo, flash, _ = finite.convert([vin])
+    assert p.output_code(p.reconstruct(hi, lo, flash, dp, dm), gains)[0] == code
+    assert p.correct_fixed(hi, lo, flash, exact_registers(finite))[0] == code
+
+
+def test_estimator_on_exact_sums():
+    gains = [p.to_fixed(value, p.G_FRAC, p.G_WIDTH) for value in (2.41, 2.38, 2.36, 2.39, 2.37, 2.35)]
+    back = np.prod([value / 2 ** p.G_FRAC for value in gains[3:]])
+    step_plus, step_minus = 15.3, 15.1
+    middle = 0.37
+    scale = 2 ** p.B_FRAC
+    sums = [round((middle + step_plus / 2) * scale), round((middle - step_plus / 2) * scale),
+            round((middle + step_minus / 2) * scale), round((middle - step_minus / 2) * scale)]
+    dp, dm, gain, _ = p.estimate(3, gains, *sums)
+    assert dp / 2 ** p.D_FRAC == pytest.approx(step_plus, abs=2 ** -p.D_FRAC)
+    assert dm / 2 ** p.D_FRAC == pytest.approx(step_minus, abs=2 ** -p.D_FRAC)
+    assert gain / 2 ** p.G_FRAC == pytest.approx(6 / 7 * (step_plus + step_minus) / 2 / back, rel=1e-4)
+
+
+def test_estimator_clamps_swapped_settings():
+    gains = p.design_registers()["g"]
+    dp, dm, _, _ = p.estimate(6, gains, -100000, 100000, -100000, 100000)
+    assert dp == 0 and dm == 0
+
+
+def test_scale_of_design_gains():
+    gains = p.design_registers()["g"]
+    assert p.scale_register(gains) / 2 ** p.S_FRAC == pytest.approx(64 / 2.4 ** 6, rel=3e-5)
+    assert p.estimate(1, gains, 0, 0, 0, 0)[3] == 2 ** p.S_WIDTH - 1
+
+
+@pytest.mark.parametrize("stage", [0, 7])
+def test_estimator_rejects_bad_stage(stage):
+    with pytest.raises(p.PipelineError):
+        p.estimate(stage, p.design_registers()["g"], 0, 0, 0, 0)
+
+
+@pytest.mark.parametrize("inside", [INSIDE, -INSIDE])
+def test_dither_resolves_reading_beside_threshold(inside):
+    pipe = spread_pipeline(3)
+    exact = exact_registers(pipe)
+    vin = p.place_reading(pipe, 6, 0, 0, inside)
+    level = p.flash_input(pipe, 6, 0, 0, vin) / p.FLASH_STEP
+    order = p.abba(p.PAIRS)
+    for dither, tolerance in ((p.LSB / 2, 0.05), (0.0, None)):
+        inputs = (vin + p.triangle(2 * p.PAIRS, 64, dither / 2))[order == 0]
+        hi, lo, flash, _ = pipe.convert(inputs, calibrate=(6, 0, 0))
+        mean = np.mean(p.reconstruct_fixed(hi, lo, flash, exact["dp"], exact["dm"], first=7)) / 2 ** p.D_FRAC
+        if tolerance is None:
+            assert abs(mean - level) > 0.4
+        else:
+            assert abs(mean - level) < tolerance
+
+
+def test_calibration_restores_linearity():
+    ramp = np.linspace(-p.VREF, p.VREF, 256 * 200)
+    for seed in range(3):
+        pipe = spread_pipeline(seed)
+        decisions = pipe.convert(ramp)[:3]
+        missing, calibrated = histogram_dnl(p.correct_fixed(*decisions, p.calibrate_fixed(pipe)))
+        _, design = histogram_dnl(p.correct_fixed(*decisions, p.design_registers()))
+        assert missing == 0
+        assert calibrated <= 0.5
+        assert calibrated < design
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "the 0.5 LSB triangle moves a reading by only 0.64 flash step, so the other reading of a pair, "
+    "which sits mid-bin, keeps up to 0.3 step of error; on stage 6 that is about 10% of D6, and the "
+    "same relative error carries into every D in front (about 17 steps on D1)"))
+@pytest.mark.parametrize("inside", [INSIDE, -INSIDE])
+def test_estimator_with_readings_beside_threshold(inside):
+    pipe = spread_pipeline(3)
+    offsets = {stage: p.place_reading(pipe, stage, 0, 0, inside) for stage in range(1, p.STAGES + 1)}
+    registers = p.calibrate_fixed(pipe, offsets=offsets)
+    dp, dm, _ = pipe.exact_coefficients()
+    assert np.all(np.abs(np.array(registers["dp"]) / 2 ** p.D_FRAC - dp) < 0.05)
+    assert np.all(np.abs(np.array(registers["dm"]) / 2 ** p.D_FRAC - dm) < 0.05)
+
+
+def test_serial_load_order():
+    registers = p.design_registers()
+    bits = p.serial_bits(registers)
+    assert len(bits) == 12 * p.D_WIDTH + 6 * p.G_WIDTH + p.S_WIDTH
+    first = int("".join(map(str, bits[:p.D_WIDTH])), 2)
+    last = int("".join(map(str, bits[-p.S_WIDTH:])), 2)
+    assert first == registers["dp"][0]
+    assert last == registers["s"]
+
+
+def test_coefficient_file_rejects_overflow(tmp_path):
+    registers = p.design_registers()
+    registers["g"][2] = 1 << p.G_WIDTH
+    with pytest.raises(p.PipelineError):
+        p.write_coefficients(tmp_path / "coefficients.hex", registers)

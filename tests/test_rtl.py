@@ -1,0 +1,139 @@
+import numpy as np
+import pytest
+from conftest import ENGINE, ESTIMATOR
+
+from gaincal import pipeline as p
+
+LATENCY = 5
+
+
+def random_registers(rng):
+    design = p.design_registers()
+    registers = {
+        "dp": [int(value * rng.uniform(0.9, 1.1)) for value in design["dp"]],
+        "dm": [int(value * rng.uniform(0.9, 1.1)) for value in design["dm"]],
+        "g": [int(value * rng.uniform(0.97, 1.03)) for value in design["g"]],
+    }
+    registers["s"] = p.scale_register(registers["g"])
+    return registers
+
+
+def stimulus_lines(hi, lo, flash):
+    """One line an edge, each stage's bits arriving at the edges of the plan."""
+    samples = hi.shape[0]
+    lines = []
+    for edge in range(1, samples + LATENCY):
+        hi_word = lo_word = flash_word = 0
+        for stage in range(1, p.STAGES + 1):
+            sample = edge - 1 - (stage - 1) // 2
+            if 0 <= sample < samples:
+                hi_word |= int(hi[sample, stage - 1]) << (stage - 1)
+                lo_word |= int(lo[sample, stage - 1]) << (stage - 1)
+        sample = edge - 4
+        if 0 <= sample < samples:
+            flash_word = sum(int(flash[sample, bit]) << bit for bit in range(3))
+        lines.append(f"{hi_word} {lo_word} {flash_word}")
+    return lines
+
+
+def run_engine(icarus, tmp_path, hi, lo, flash, registers=None):
+    image = icarus.build("engine", ["tests/engine_tb.sv", *ENGINE])
+    stimulus = tmp_path / "stimulus.txt"
+    stimulus.write_text("\n".join(stimulus_lines(hi, lo, flash)) + "\n")
+    result = tmp_path / "result.txt"
+    plusargs = [f"+stimulus:{stimulus}", f"+result:{result}"]
+    if registers is not None:
+        p.write_coefficients(tmp_path / "coefficients.hex", registers)
+        plusargs.append(f"+coefficients:{tmp_path / 'coefficients.hex'}")
+    run = icarus.run(image, *plusargs)
+    assert run.returncode == 0, run.stdout + run.stderr
+    lines = result.read_text().split("\n")
+    header = dict(line.split() for line in lines[:2])
+    rows = np.array([[int(word) for word in line.split()] for line in lines[2:] if line.strip()])
+    return header, rows
+
+
+def random_decisions(rng, samples):
+    # every pattern, bubbles (hi without lo) included
+    hi = rng.integers(0, 2, (samples, p.STAGES))
+    lo = rng.integers(0, 2, (samples, p.STAGES))
+    flash = rng.integers(0, 2, (samples, 3))
+    return hi, lo, flash
+
+
+def test_rtl_correction_matches_twin(icarus, tmp_path):
+    rng = np.random.default_rng(11)
+    registers = random_registers(rng)
+    hi, lo, flash = random_decisions(rng, 300)
+    header, rows = run_engine(icarus, tmp_path, hi, lo, flash, registers)
+    expected = p.correct_fixed(hi, lo, flash, registers)
+    assert np.all(rows[:LATENCY - 1, 1] == 0)
+    assert np.all(rows[LATENCY - 1:, 1] == 1)
+    np.testing.assert_array_equal(rows[LATENCY - 1:, 0], expected)
+    assert np.all(rows[:, 2] == 0)
+
+
+def test_rtl_converts_model_decisions_with_design_values(icarus, tmp_path):
+    pipe = p.Pipeline.with_ota_gain(50)
+    vin = np.linspace(-p.VREF, p.VREF, 200)
+    hi, lo, flash, _ = pipe.convert(vin)
+    _, rows = run_engine(icarus, tmp_path, hi, lo, flash)
+    np.testing.assert_array_equal(rows[LATENCY - 1:, 0], p.correct_fixed(hi, lo, flash, p.design_registers()))
+    assert rows[LATENCY - 1, 0] == 0 and rows[-1, 0] == 255
+
+
+def test_rtl_outputs_known_from_reset(icarus, tmp_path):
+    rng = np.random.default_rng(5)
+    header, rows = run_engine(icarus, tmp_path, *random_decisions(rng, 4))
+    assert header == {"reset_unknown": "0", "after_reset_unknown": "0"}
+    assert np.all(rows[:, 2] == 0)
+
+
+def test_rtl_garbled_stimulus_fails(icarus, tmp_path):
+    image = icarus.build("engine", ["tests/engine_tb.sv", *ENGINE])
+    stimulus = tmp_path / "stimulus.txt"
+    stimulus.write_text("1 2 3\n4 five 6\n")
+    run = icarus.run(image, f"+stimulus:{stimulus}", f"+result:{tmp_path / 'result.txt'}")
+    assert run.returncode != 0
+    run = icarus.run(image, f"+stimulus:{tmp_path / 'absent.txt'}", f"+result:{tmp_path / 'result.txt'}")
+    assert run.returncode != 0
+
+
+def estimator_cases(rng):
+    cases = []
+    for _ in range(20):
+        stage = int(rng.integers(1, p.STAGES + 1))
+        gains = [int(value * rng.uniform(0.95, 1.05)) for value in p.design_registers()["g"]]
+        middle = rng.uniform(-2, 2)
+        step_plus, step_minus = (2.8 * 2.4 ** (p.STAGES - stage) * rng.uniform(0.9, 1.0) for _ in range(2))
+        scale = 2 ** p.B_FRAC
+        sums = [int((middle + step_plus / 2) * scale), int((middle - step_plus / 2) * scale),
+                int((middle + step_minus / 2) * scale), int((middle - step_minus / 2) * scale)]
+        cases.append((stage, gains, sums))
+    # settings swapped, so both steps clamp at zero and the gain is zero
+    cases.append((4, p.design_registers()["g"], [-3000000, 3000000, -3000000, 3000000]))
+    # a real calibration of stage 1 on the numpy model
+    pipe = p.Pipeline.with_ota_gain(50)
+    registers = p.calibrate_fixed(pipe)
+    sums = p.calibration_sums(pipe, 1, (registers["dp"], registers["dm"]))
+    cases.append((1, registers["g"], sums))
+    return cases
+
+
+def test_rtl_estimator_matches_twin(icarus, tmp_path):
+    image = icarus.build("estimator", ["benches/estimator_tb.sv", *ESTIMATOR])
+    cases = estimator_cases(np.random.default_rng(2))
+    stimulus = tmp_path / "stimulus.txt"
+    stimulus.write_text("".join(f"{stage} {' '.join(map(str, gains))} {' '.join(map(str, sums))}\n"
+                                for stage, gains, sums in cases))
+    result = tmp_path / "result.txt"
+    run = icarus.run(image, f"+stimulus:{stimulus}", f"+result:{result}")
+    assert run.returncode == 0, run.stdout + run.stderr
+    lines = result.read_text().split("\n")
+    assert lines[0] == "reset_unknown 0"
+    rows = [[int(word) for word in line.split()] for line in lines[1:] if line.strip()]
+    assert len(rows) == len(cases)
+    for (stage, gains, sums), row in zip(cases, rows):
+        assert tuple(row[:4]) == p.estimate(stage, gains, *sums), (stage, gains, sums)
+        assert row[4] < 1000
+    assert rows[-2][:3] == [0, 0, 0]
