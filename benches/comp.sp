@@ -27,11 +27,16 @@ rclk driveclk clk 50
 
 xdut inp inn t75p t75n clk q qb vdd 0 comparator
 
-* stage_logic input on each output
-xloadqp loadq q vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xloadqn loadq q 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xloadqbp loadqb qb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xloadqbn loadqb qb 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* the stage's other comparator shares the inputs and kicks back on them
+xlow inp inn t75n t75p clk lo lo_b vdd 0 comparator
+
+* q and lo load the stage logic as hi and lo, in its amplify phase with the force latches
+* transparent, so that force_en = 0 routes both decisions into the decoder
+vlogic_high drivelogic 0 {vdd}
+rlogic_high drivelogic logic_high 50
+rlogic_low logic_low 0 50
+xlogic logic_high logic_low logic_high q lo logic_low logic_low logic_low logic_low logic_low
++ smpi smpi_b scp scp_b scn scn_b dp dp_b dn dn_b dz dz_b vdd 0 stage_logic
 
 .control
 save v(clk) v(q) v(inp) v(inn) v(t75p) v(t75n)
