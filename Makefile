@@ -6,7 +6,7 @@ ENGINE_RTL := rtl/gaincal_engine.sv rtl/gaincal_coefficients.sv rtl/gaincal_corr
 ESTIMATOR_RTL := rtl/gaincal_estimator.sv rtl/gaincal_divider.sv
 IVERILOG := iverilog -g2012 -Wall
 
-.PHONY: all netlist rtl lint-rtl test signoff check tt clean
+.PHONY: all netlist rtl lint-rtl test signoff check tt review-flash review-force clean
 
 all: netlist rtl
 
@@ -46,6 +46,13 @@ check: all test signoff
 
 tt: all
 	signoff sim signoff/gaincal.toml adc --corner tt
+
+# design-review decks: stage 6 with the flash, and a force toggled mid-phase
+review-flash: all
+	signoff sim signoff/gaincal.toml review_flash --corner tt
+
+review-force: all
+	signoff sim signoff/gaincal.toml review_force --corner ss_hot
 
 clean:
 	rm -rf build

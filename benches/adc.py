@@ -81,24 +81,34 @@ def simulate(run, name, text):
         raise BenchError(f"{name}: ngspice failed ({result.returncode}): {'; '.join(messages[:3])}")
 
 
-def stage_bench(run):
+def stage_bench(run, vdd):
+    """Gain, DAC steps and offset of every stage from forced conversions at dc inputs.
+
+    Two calibration-mode conversions follow the planned ones, one for each cal_sign,
+    with the stages alternating d = 0 and the forced d that brings the residue back.
+    """
     inputs, decisions = stagefit.plan(PLANNED)
-    conversions = WARMUP + PLANNED
-    levels = np.concatenate([np.zeros(WARMUP), inputs]) * VREF
-    forced = np.vstack([np.zeros((WARMUP, STAGES), dtype=int), decisions])
+    pattern = np.array([0, 1] * (STAGES // 2))
+    conversions = WARMUP + PLANNED + 2
+    levels = np.concatenate([np.zeros(WARMUP), inputs, np.zeros(2)]) * VREF
+    forced = np.vstack([np.zeros((WARMUP, STAGES), dtype=int), decisions, pattern, -pattern])
+    calibrating = np.zeros(conversions)
+    calibrating[-2:] = 1
+    sign = np.zeros(conversions)
+    sign[-1] = 1
 
     body = input_sources(list(levels), [n * PERIOD - HALF / 2 for n in range(conversions)])
     for k in range(1, STAGES + 1):
         times = [(2 * n + k - 1) * HALF - HALF / 2 for n in range(conversions)]
         column = forced[:, k - 1]
-        lines = {"fe": [1.0] * conversions, "fh": list((column == 1).astype(float)),
-                 "fl": list((column >= 0).astype(float)), "ce": [0.0] * conversions, "cs": [0.0] * conversions}
+        lines = {"fe": np.ones(conversions), "fh": (column == 1), "fl": (column >= 0), "ce": calibrating, "cs": sign}
         for line in FORCE_LINES:
-            body += step_source(f"{line}{k}", f"{line}{k}", [v * float(os.environ["SIGNOFF_VDD"]) for v in lines[line]],
+            body += step_source(f"{line}{k}", f"{line}{k}", list(np.asarray(lines[line], dtype=float) * vdd),
                                 times, 100)
 
     stop = sample_time(STAGES + 1, conversions - 1) + 2e-9
     nodes = ["vinp", "vinn", "vrefp", "vrefn"] + [f"xadc.o{k}{side}" for k in range(1, STAGES + 1) for side in "pn"]
+    nodes += [f"xadc.xs{k}.xcore.sum{side}" for k in range(1, STAGES + 1) for side in "pn"]
     body += [
         f".save {' '.join(f'v({node})' for node in nodes)}",
         f".tran {MAX_STEP} {stop:.4e}",
@@ -114,18 +124,33 @@ def stage_bench(run):
     wave = waveform.read(run / "stage_bench.txt", [f"v({node})" for node in nodes])
     time = wave["time"]
 
-    def differential(positive, negative, at):
-        return np.interp(at, time, wave[f"v({positive})"]) - np.interp(at, time, wave[f"v({negative})"])
+    def read(node, at):
+        return np.interp(at, time, wave[f"v({node})"])
 
-    planned = range(WARMUP, conversions)
+    def differential(positive, negative, at):
+        return read(positive, at) - read(negative, at)
+
+    def common(positive, negative, at):
+        return (read(positive, at) + read(negative, at)) / 2
+
+    planned = np.arange(WARMUP, WARMUP + PLANNED)
     results = []
+    report = {}
     for k in range(1, STAGES + 1):
         before = ("vinp", "vinn") if k == 1 else (f"xadc.o{k - 1}p", f"xadc.o{k - 1}n")
-        x = [differential(*before, sample_time(k, n) - 0.2e-9) for n in planned]
-        y = [differential(f"xadc.o{k}p", f"xadc.o{k}n", sample_time(k + 1, n) - 0.2e-9) for n in planned]
-        results.append(stagefit.fit(x, forced[WARMUP:, k - 1], y))
+        after = (f"xadc.o{k}p", f"xadc.o{k}n")
+        summing = (f"xadc.xs{k}.xcore.sump", f"xadc.xs{k}.xcore.sumn")
+        taken = np.array([sample_time(k, n) for n in range(conversions)]) - 0.2e-9
+        settled = np.array([sample_time(k + 1, n) for n in range(conversions)]) - 0.2e-9
+        x = differential(*before, taken[planned])
+        y = differential(*after, settled[planned])
+        results.append(stagefit.fit(x, forced[planned, k - 1], y))
+        report[f"stage{k}_out_cm_mv"] = 1e3 * np.max(np.abs(common(*after, settled[WARMUP:]) - VCM))
+        report[f"stage{k}_sum_cm_mv"] = 1e3 * np.mean(common(*summing, settled[planned]))
+        report[f"stage{k}_sum_cm_cal0_mv"] = 1e3 * common(*summing, settled[-2])
+        report[f"stage{k}_sum_cm_cal1_mv"] = 1e3 * common(*summing, settled[-1])
     vref = float(np.mean(differential("vrefp", "vrefn", np.array([sample_time(1, n) for n in planned]))))
-    return results, vref
+    return results, vref, report
 
 
 def estimate(run, results, vref):
@@ -228,7 +253,16 @@ def convert(run, registers, vdd):
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    results, vref = stage_bench(run)
+    results, vref, report = stage_bench(run, vdd)
+    for name, value in report.items():
+        print(f"{name} = {value:.2f}")
+    for k, (gain, step_plus, step_minus, offset, rms) in enumerate(results, 1):
+        print(f"stage{k}_gain = {gain:.5f}")
+        print(f"stage{k}_step_plus_mv = {step_plus * 1e3:.3f}")
+        print(f"stage{k}_step_minus_mv = {step_minus * 1e3:.3f}")
+        print(f"stage{k}_offset_mv = {offset * 1e3:.3f}")
+        print(f"stage{k}_fit_rms_mv = {rms * 1e3:.4f}")
+    print(f"vref_mv = {vref * 1e3:.3f}")
     registers = estimate(run, results, vref)
     for stage in range(1, STAGES + 1):
         print(f"stage{stage}_dp_steps = {registers['dp'][stage - 1] / (1 << pipeline.D_FRAC):.4f}")
@@ -238,14 +272,7 @@ def main():
     codes, supply = convert(run, registers, vdd)
     np.savetxt(run / "codes.txt", codes, fmt="%d")
     print(f"fit_rms_lsb = {sinefit.rms_error_lsb(codes, SINE_FREQUENCY, 1 / PERIOD):.4f}")
-    print(f"power_mw = {supply * 1e3:.4f}")
-    for k, (gain, step_plus, step_minus, offset, rms) in enumerate(results, 1):
-        print(f"stage{k}_gain = {gain:.5f}")
-        print(f"stage{k}_step_plus_mv = {step_plus * 1e3:.3f}")
-        print(f"stage{k}_step_minus_mv = {step_minus * 1e3:.3f}")
-        print(f"stage{k}_offset_mv = {offset * 1e3:.3f}")
-        print(f"stage{k}_fit_rms_mv = {rms * 1e3:.4f}")
-    print(f"vref_mv = {vref * 1e3:.3f}")
+    print(f"power_mw = {supply * 1e3:.4f}", flush=True)
 
 
 if __name__ == "__main__":

@@ -33,6 +33,6 @@ xadc vinp vinn vrefp vrefn vcm iref ph1 ph1e ph2 ph2e
 
 * the operating point leaves the amplifying stages' summing nodes floating and
 * their outputs at a rail, so hold the summing nodes near vcmi while it is solved
-.ic v(xadc.xs1.xcore.sump)=0.72 v(xadc.xs1.xcore.sumn)=0.72 v(xadc.xs2.xcore.sump)=0.72 v(xadc.xs2.xcore.sumn)=0.72
-.ic v(xadc.xs3.xcore.sump)=0.72 v(xadc.xs3.xcore.sumn)=0.72 v(xadc.xs4.xcore.sump)=0.72 v(xadc.xs4.xcore.sumn)=0.72
-.ic v(xadc.xs5.xcore.sump)=0.72 v(xadc.xs5.xcore.sumn)=0.72 v(xadc.xs6.xcore.sump)=0.72 v(xadc.xs6.xcore.sumn)=0.72
+.ic v(xadc.xs1.xcore.sump)=0.89 v(xadc.xs1.xcore.sumn)=0.89 v(xadc.xs2.xcore.sump)=0.89 v(xadc.xs2.xcore.sumn)=0.89
+.ic v(xadc.xs3.xcore.sump)=0.89 v(xadc.xs3.xcore.sumn)=0.89 v(xadc.xs4.xcore.sump)=0.89 v(xadc.xs4.xcore.sumn)=0.89
+.ic v(xadc.xs5.xcore.sump)=0.89 v(xadc.xs5.xcore.sumn)=0.89 v(xadc.xs6.xcore.sump)=0.89 v(xadc.xs6.xcore.sumn)=0.89

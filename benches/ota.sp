@@ -19,14 +19,14 @@ rhigh high_ideal high 50
 rlow low 0 50
 
 xladder vrefp vrefn vcm vcalh t75p t75n vcall vss ref_ladder
-xbias iref vcmi vbp vbpc vbnc vcm vdd vss bias
+xbias iref vcmi vbp vbpc vbnc vbnt vcm vdd vss bias
 
 * stage under test: amplify, d = 0
 vin_source in_ideal 0 {vcm_level}
 rinp in_ideal inp 50
 rinn in_ideal inn 50
-xdut inp inn oap oan outp outn vrefp vrefn vcm vcalh vcall vcmi vbp vbpc vbnc
-+ low high low high low low high low high low high low high low high high low vdd vss mdac_core
+xdut inp inn oap oan outp outn vrefp vrefn vcm vcalh vcall vcmi vbp vbpc vbnc vbnt
++ low high low high high low low high low high low high low high low high high low vdd vss mdac_core
 
 * summing-node operating point in the amplify phase
 rsump xdut.sump vcmi 1g
@@ -39,8 +39,8 @@ iprobe_p 0 outp dc 0 ac 0
 iprobe_n 0 outn dc 0 ac 0
 
 * next stage sampling the residue
-xload outp outn loadap loadan loadap loadan vrefp vrefn vcm vcalh vcall vcmi vbp vbpc vbnc
-+ high low high low high high low low high low high low high low high low high vdd vss mdac_core
+xload outp outn loadap loadan loadap loadan vrefp vrefn vcm vcalh vcall vcmi vbp vbpc vbnc vbnt
++ high low high low low high high low low high low high low high low high low high vdd vss mdac_core
 
 * comparators of the next stage, held in reset while it samples
 xhi outp outn t75p t75n low hi hi_b vdd vss comparator
@@ -54,9 +54,9 @@ let vout = (v(outp) + v(outn)) / 2
 echo "vsum_v = $&vsum"
 echo "vcmi_v = $&v(vcmi)"
 echo "vout_cm_v = $&vout"
-let ota_current = (@m.xdut.x1.xm5.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.x1.xm10.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.x1.xm15.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.x1.xm20.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.x1.xm25.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.x1.xm30.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.x1.xm35.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.x1.xm40.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
+let ota_current = (@m.xdut.x1.xm6.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.x1.xm12.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.x1.xm18.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.x1.xm24.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.x1.xm30.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.x1.xm36.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.x1.xm42.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.x1.xm48.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
 echo "ota_current_ua = $&ota_current"
-let csum = @m.xdut.x1.xm24.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.x1.xm29.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.x1.xm34.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.x1.xm39.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xm5.msky130_fd_pr__nfet_01v8_lvt[cdd] + 15e-15
+let csum = @m.xdut.x1.xm28.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.x1.xm34.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.x1.xm40.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.x1.xm46.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xm5.msky130_fd_pr__nfet_01v8_lvt[cdd] + 15e-15
 let csum_ff = csum * 1e15
 echo "csum_ff = $&csum_ff"
 

@@ -68,16 +68,16 @@ rcal_en cal_en 0 50
 rcal_sign cal_sign 0 50
 
 xclock ph1 ph1e ph2 ph2e p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b vdd 0 clock_driver
-xbias iref vcmi vbp vbpc vbnc vcm vdd 0 bias
+xbias iref vcmi vbp vbpc vbnc vbnt vcm vdd 0 bias
 xladder vrefp vrefn vcm t125p t75p t75n t125n 0 ref_ladder
 
-xs6 inp inn o6p o6n vrefp vrefn vcm t125p t75p t75n t125n vcmi vbp vbpc vbnc
+xs6 inp inn o6p o6n vrefp vrefn vcm t125p t75p t75n t125n vcmi vbp vbpc vbnc vbnt
 + p2 p2_b p2e p2e_b p1 p1_b force_en force_dh force_dl cal_en cal_sign h6 l6 vdd 0 stage
 
 xflash o6p o6n t125p t125n vcm p1e_b f2 f1 f0 vdd 0 flash
 
 * the operating point leaves the summing nodes floating, so hold them near vcmi while it is solved
-.ic v(xs6.xcore.sump)=0.72 v(xs6.xcore.sumn)=0.72
+.ic v(xs6.xcore.sump)=0.89 v(xs6.xcore.sumn)=0.89
 
 .control
 save v(inp) v(inn) v(o6p) v(o6n) v(p1e) v(p2e) v(f2) v(f1) v(f0)

@@ -45,18 +45,18 @@ vforce_dh force_dh_board 0 pwl(0 0 {first*period+moment} 0 {first*period+moment+
 rforce_dh force_dh_board force_dh 50
 
 xclock ph1 ph1e ph2 ph2e p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b vdd 0 clock_driver
-xbias iref vcmi vbp vbpc vbnc vcm vdd 0 bias
+xbias iref vcmi vbp vbpc vbnc vbnt vcm vdd 0 bias
 xladder vrefp vrefn vcm t125p t75p t75n t125n 0 ref_ladder
 
-xs2 inp inn o2p o2n vrefp vrefn vcm t125p t75p t75n t125n vcmi vbp vbpc vbnc
+xs2 inp inn o2p o2n vrefp vrefn vcm t125p t75p t75n t125n vcmi vbp vbpc vbnc vbnt
 + p2 p2_b p2e p2e_b p1 p1_b high force_dh high low low h2 l2 vdd 0 stage
 
 * stage 3 converts normally as the load
-xs3 o2p o2n o3p o3n vrefp vrefn vcm t125p t75p t75n t125n vcmi vbp vbpc vbnc
+xs3 o2p o2n o3p o3n vrefp vrefn vcm t125p t75p t75n t125n vcmi vbp vbpc vbnc vbnt
 + p1 p1_b p1e p1e_b p2 p2_b low low low low low h3 l3 vdd 0 stage
 
 * the operating point leaves the summing nodes floating, so hold them near vcmi while it is solved
-.ic v(xs2.xcore.sump)=0.72 v(xs2.xcore.sumn)=0.72 v(xs3.xcore.sump)=0.72 v(xs3.xcore.sumn)=0.72
+.ic v(xs2.xcore.sump)=0.89 v(xs2.xcore.sumn)=0.89 v(xs3.xcore.sump)=0.89 v(xs3.xcore.sumn)=0.89
 
 .control
 save v(o2p) v(o2n) v(p1e) v(force_dh)

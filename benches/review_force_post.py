@@ -12,7 +12,8 @@ names = ["time", "v(o2p)", "v(o2n)", "v(p1e)"]
 runs = {}
 for name in ("toggled", "static"):
     data = waveform.read(folder / f"review_force_{name}.txt", names)
-    runs[name] = forcing.residues(data["time"], data["v(p1e)"], data["v(o2p)"] - data["v(o2n)"])
+    # the first amplify phase follows the operating point, not a sample
+    runs[name] = forcing.residues(data["time"], data["v(p1e)"], data["v(o2p)"] - data["v(o2n)"])[1:]
 
 print(f"force_error_pct = {forcing.error_pct(runs['toggled'], runs['static']):.4f}")
 print(f"force_step_v = {runs['static'].max() - runs['static'].min():.4f}")

@@ -28,6 +28,8 @@ vph1_b ph1_b_ideal 0 pwl(0 0 {t_sample} 0 {t_sample+edge} {vdd})
 rph1_b ph1_b_ideal ph1_b 50
 vph1e ph1e_ideal 0 pwl(0 {vdd} {t_early} {vdd} {t_early+edge} 0)
 rph1e ph1e_ideal ph1e 50
+vph1e_b ph1e_b_ideal 0 pwl(0 0 {t_early} 0 {t_early+edge} {vdd})
+rph1e_b ph1e_b_ideal ph1e_b 50
 vph2 ph2_ideal 0 pwl(0 0 {t_amplify} 0 {t_amplify+edge} {vdd})
 rph2 ph2_ideal ph2 50
 vph2_b ph2_b_ideal 0 pwl(0 {vdd} {t_amplify} {vdd} {t_amplify+edge} 0)
@@ -39,6 +41,8 @@ vsample2_b sample2_b_ideal 0 pwl(0 0 {t_first} 0 {t_first+edge} {vdd} {t_amplify
 rsample2_b sample2_b_ideal sample2_b 50
 vearly2 early2_ideal 0 pwl(0 {vdd} {t_first-1n} {vdd} {t_first-1n+edge} 0 {t_amplify} 0 {t_amplify+edge} {vdd})
 rearly2 early2_ideal early2 50
+vearly2_b early2_b_ideal 0 pwl(0 0 {t_first-1n} 0 {t_first-1n+edge} {vdd} {t_amplify} {vdd} {t_amplify+edge} 0)
+rearly2_b early2_b_ideal early2_b 50
 vamplify2 amplify2_ideal 0 pwl(0 0 {t_start} 0 {t_start+edge} {vdd} {t_sample} {vdd} {t_sample+edge} 0)
 ramplify2 amplify2_ideal amplify2 50
 vamplify2_b amplify2_b_ideal 0 pwl(0 {vdd} {t_start} {vdd} {t_start+edge} 0 {t_sample} 0 {t_sample+edge} {vdd})
@@ -49,15 +53,15 @@ rhigh high_ideal high 50
 rlow low 0 50
 
 xladder vrefp vrefn vcm vcalh t75p t75n vcall vss ref_ladder
-xbias iref vcmi vbp vbpc vbnc vcm vdd vss bias
+xbias iref vcmi vbp vbpc vbnc vbnt vcm vdd vss bias
 
 * stage 1: samples on ph1, amplifies on ph2 with d = 0
-xdut inp inn outp outn outp outn vrefp vrefn vcm vcalh vcall vcmi vbp vbpc vbnc
-+ ph1 ph1_b ph1e ph2 ph2_b ph1 ph1_b low high low high low high low high ph2 ph2_b vdd vss mdac_core
+xdut inp inn outp outn outp outn vrefp vrefn vcm vcalh vcall vcmi vbp vbpc vbnc vbnt
++ ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph1 ph1_b low high low high low high low high ph2 ph2_b vdd vss mdac_core
 
 * stage 2 samples the residue of stage 1
-xload outp outn loadp loadn loadp loadn vrefp vrefn vcm vcalh vcall vcmi vbp vbpc vbnc
-+ sample2 sample2_b early2 amplify2 amplify2_b sample2 sample2_b low high low high low high low high amplify2 amplify2_b
+xload outp outn loadp loadn loadp loadn vrefp vrefn vcm vcalh vcall vcmi vbp vbpc vbnc vbnt
++ sample2 sample2_b early2 early2_b amplify2 amplify2_b sample2 sample2_b low high low high low high low high amplify2 amplify2_b
 + vdd vss mdac_core
 
 * comparators of the next stage, held in reset while it samples

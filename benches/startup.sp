@@ -23,10 +23,10 @@ rhigh high_ideal high 50
 rlow low 0 50
 
 xladder vrefp vrefn vcm vcalh t75p t75n vcall vss ref_ladder
-xbias iref vcmi vbp vbpc vbnc vcm vdd vss bias
+xbias iref vcmi vbp vbpc vbnc vbnt vcm vdd vss bias
 
-xdut inp inn outp outn outp outn vrefp vrefn vcm vcalh vcall vcmi vbp vbpc vbnc
-+ high low high low high high low low high low high low high low high low high vdd vss mdac_core
+xdut inp inn outp outn outp outn vrefp vrefn vcm vcalh vcall vcmi vbp vbpc vbnc vbnt
++ high low high low low high high low low high low high low high low high low high vdd vss mdac_core
 
 ccompp outp 0 10f
 ccompn outn 0 10f

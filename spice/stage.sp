@@ -1,11 +1,11 @@
 * one 1.5-bit pipeline stage: mdac core, two comparators and the stage logic
 
-.subckt stage inp inn outp outn vrefp vrefn vcm t125p t75p t75n t125n vcmi vbp vbpc vbnc
+.subckt stage inp inn outp outn vrefp vrefn vcm t125p t75p t75n t125n vcmi vbp vbpc vbnc vbnt
 + smp smp_b top top_b amp amp_b force_en force_dh force_dl cal_en cal_sign hi lo vdd vss
 
 * oap-outp and oan-outn are one net here; the core keeps them apart for the loop probes
-xcore inp inn outp outn outp outn vrefp vrefn vcm t125p t125n vcmi vbp vbpc vbnc
-+ smp smp_b top amp amp_b smpi smpi_b scp scp_b scn scn_b dp dp_b dn dn_b dz dz_b vdd vss mdac_core
+xcore inp inn outp outn outp outn vrefp vrefn vcm t125p t125n vcmi vbp vbpc vbnc vbnt
++ smp smp_b top top_b amp amp_b smpi smpi_b scp scp_b scn scn_b dp dp_b dn dn_b dz dz_b vdd vss mdac_core
 
 * thresholds at +-0.30 Vref, latched as the top plates open
 xhi inp inn t75p t75n top_b hi hi_b vdd vss comparator

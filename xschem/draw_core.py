@@ -28,8 +28,10 @@ SIZES = {
     "ncasc": dict(W=18, L=2.2, nf=2),
     "pcasc": dict(W=10, L=0.35, nf=2),
     "load": dict(W=15, L=1, nf=2),
-    "tail": dict(W=1.5, L=0.5, nf=1),
+    "tail": dict(W=3, L=0.5, nf=1),
+    "tailcasc": dict(W=20, L=0.5, nf=4),
 }
+HEADROOM = dict(L=9)
 MIM_UNIT = dict(W=3, L=3)
 
 
@@ -60,6 +62,17 @@ class Sheet:
         for pin, net in zip("dgsb", (d, g, s, b)):
             dx, dy = MOS_PINS[kind][pin]
             self.label(x + dx, y + dy, net)
+        if note:
+            self.text(x + 40, y - 10, note, 0.15)
+
+    def resistor(self, x, y, plus, minus, body, L, note=None):
+        self.lines.append(
+            f"C {{sky130_fd_pr/res_high_po_0p35.sym}} {x} {y} 0 0 {{name={self.name('R')} L={L} "
+            f"model=res_high_po_0p35 spiceprefix=X mult=1}}"
+        )
+        self.label(x, y - 30, plus)
+        self.label(x, y + 30, minus)
+        self.label(x - 20, y, body)
         if note:
             self.text(x + 40, y - 10, note, 0.15)
 
@@ -119,7 +132,8 @@ def symbol(path, pins):
 
 OTA_PORTS = [
     ("inp", "in"), ("inn", "in"), ("oap", "out"), ("oan", "out"), ("outp", "in"), ("outn", "in"),
-    ("vbp", "in"), ("vbpc", "in"), ("vbnc", "in"), ("vdd", "inout"), ("vss", "inout"),
+    ("vbp", "in"), ("vbpc", "in"), ("vbnc", "in"), ("vbnt", "in"),
+    ("vdd", "inout"), ("vss", "inout"),
 ]
 
 
@@ -139,23 +153,27 @@ def draw_ota():
             sheet.mos("pfet_01v8_lvt", x, -180, drain, "vbpc", node_p, "vdd", **SIZES["pcasc"],
                       note="pfet cascode, minimum lvt length" if note else None)
             sheet.mos("nfet_01v8_lvt", x, -60, drain, "vbnc", node_n, "vss", **SIZES["ncasc"],
-                      note="area sets the second pole, pm 66 to 71 deg over corners" if note else None)
+                      note="area sets the second pole, pm 70 to 73 deg over corners" if note else None)
             sheet.mos("nfet_01v8_lvt", x, 60, node_n, gate_in, "tail", "vss", **SIZES["input"],
                       note="gm/id near 17 at 20 ua a unit, l 0.4 for gain" if note else None)
-            sheet.mos("nfet_01v8_lvt", x, 180, "tail", sense, "vss", "vss", **SIZES["tail"],
-                      note="triode cmfb, vds near 0.1 v, short for small gate load" if note else None)
+            sheet.mos("nfet_01v8_lvt", x, 180, "tail", "vbnt", "cmfb", "vss", **SIZES["tailcasc"],
+                      note="tail cascode, l 0.5 keeps the cmfb node pole above the cm crossover while sampling"
+                      if note else None)
+            sheet.mos("nfet_01v8_lvt", x, 300, "cmfb", sense, "vss", "vss", **SIZES["tail"],
+                      note="triode cmfb, vds 0.05 v so a full-swing low output stays in triode" if note else None)
     sheet.write(HERE / "ota.sch")
     symbol(HERE / "ota.sym", OTA_PORTS)
 
 
 MDAC_PORTS = [
     "inp", "inn", "oap", "oan", "outp", "outn", "vrefp", "vrefn", "vcm", "vcalh", "vcall", "vcmi",
-    "vbp", "vbpc", "vbnc", "smp", "smp_b", "top", "amp", "amp_b", "smpi", "smpi_b", "scp", "scp_b",
-    "scn", "scn_b", "dp", "dp_b", "dn", "dn_b", "dz", "dz_b", "vdd", "vss",
+    "vbp", "vbpc", "vbnc", "vbnt", "smp", "smp_b", "top", "top_b", "amp", "amp_b", "smpi", "smpi_b",
+    "scp", "scp_b", "scn", "scn_b", "dp", "dp_b", "dn", "dn_b", "dz", "dz_b", "vdd", "vss",
 ]
 MDAC_PINS = [(p, "out" if p in ("oap", "oan") else "inout" if p in ("vdd", "vss") else "in") for p in MDAC_PORTS]
 SWITCH = dict(n=dict(W=6, L=0.15, nf=2), p=dict(W=12, L=0.35, nf=2))
 REFERENCE = dict(n=dict(W=4, L=0.15), p=dict(W=8, L=0.35))
+TOP_PLATE = dict(n=dict(W=16, L=0.15, nf=4), p=dict(W=32, L=0.35, nf=8))
 
 
 def transmission_gate(sheet, x, y, a, b, on, off, sizes=SWITCH, note=None):
@@ -167,7 +185,7 @@ def draw_mdac_core():
     sheet = Sheet()
     sheet.ports(-900, -600, MDAC_PINS)
     sheet.instance("ota", -500, 700, "x1", ["sumn", "sump", "oap", "oan", "outp", "outn",
-                                            "vbp", "vbpc", "vbnc", "vdd", "vss"])
+                                            "vbp", "vbpc", "vbnc", "vbnt", "vdd", "vss"])
     sheet.text(-650, 820, "sump drives oap through the inn gate, so feedback is negative")
 
     sides = (
@@ -188,7 +206,8 @@ def draw_mdac_core():
         transmission_gate(sheet, 0, y, side["vin"], cf_bottom, "smp", "smp_b", note="input to cf, 0.4 kohm at ss_cold")
         transmission_gate(sheet, 300, y, side["vin"], cs_bottom, "smpi", "smpi_b",
                           note="input to cs, keeps the load zero of the previous stage above 500 mhz")
-        sheet.mos("nfet_01v8_lvt", 600, y, summing, "top", "vcmi", "vss", W=16, L=0.15, nf=4, note="top plate, opens first, 150 ohm at ss_cold")
+        transmission_gate(sheet, 600, y, summing, "vcmi", "top", "top_b", sizes=TOP_PLATE,
+                          note="top plate, opens first, cmos for vcmi 0.95 v at ss_cold, p twice n cancels charge")
         transmission_gate(sheet, 800, y, cf_bottom, side["out"], "amp", "amp_b",
                           sizes=dict(n=dict(W=3, L=0.15), p=dict(W=6, L=0.35)), note="flip around, ron x cf under 50 ps")
 
@@ -208,7 +227,8 @@ def draw_mdac_core():
     symbol(HERE / "mdac_core.sym", MDAC_PINS)
 
 
-BIAS_PINS = [("iref", "in"), ("vcmi", "out"), ("vbp", "out"), ("vbpc", "out"), ("vbnc", "out"), ("vcm", "in"),
+BIAS_PINS = [("iref", "in"), ("vcmi", "out"), ("vbp", "out"), ("vbpc", "out"), ("vbnc", "out"), ("vbnt", "out"),
+             ("vcm", "in"),
              ("vdd", "inout"), ("vss", "inout")]
 
 
@@ -229,32 +249,49 @@ def draw_bias():
     sheet.mos("pfet_01v8_lvt", 200, -300, "pa", "vbp", "vdd", "vdd", **SIZES["load"], note="one ota unit")
     sheet.mos("pfet_01v8_lvt", 200, -180, "vbp", "vbpc", "pa", "vdd", **SIZES["pcasc"])
 
-    sheet.text(500, -460, "vcmi: replica of one half of the ota with its tail gate at vcm", 0.25)
+    sheet.text(500, -460, "vcmi: replica of one half of the ota, tail node raised for the tail cascode", 0.25)
     sheet.mos("pfet_01v8_lvt", 500, -300, "pb", "vbp", "vdd", "vdd", **SIZES["load"])
     sheet.mos("pfet_01v8_lvt", 500, -180, "vcmi", "vbpc", "pb", "vdd", **SIZES["pcasc"])
     sheet.mos("nfet_01v8_lvt", 500, -60, "vcmi", "vbnc", "nb", "vss", **SIZES["ncasc"])
     sheet.mos("nfet_01v8_lvt", 500, 60, "nb", "vcmi", "tb", "vss", **SIZES["input"],
               note="input unit, gate on the cascode drain")
-    sheet.mos("nfet_01v8_lvt", 500, 180, "tb", "vcm", "vss", "vss", **SIZES["tail"])
+    sheet.resistor(520, 200, "tb", "rb", "vss", **HEADROOM,
+                   note="the drop at one unit current is the vds of the ota tail cascode")
+    sheet.mos("nfet_01v8_lvt", 500, 320, "rb", "vcm", "vss", "vss", **SIZES["tail"])
 
-    sheet.text(800, -460, "vbnc: weak diode over a tail replica", 0.25)
+    sheet.text(800, -460, "vbnc: weak diode over the raised tail replica", 0.25)
     sheet.mos("pfet_01v8_lvt", 800, -300, "pc", "vbp", "vdd", "vdd", **SIZES["load"])
     sheet.mos("pfet_01v8_lvt", 800, -180, "vbnc", "vbpc", "pc", "vdd", **SIZES["pcasc"])
-    sheet.mos("nfet_01v8_lvt", 800, -60, "vbnc", "vbnc", "tc", "vss", W=1, L=1, nf=1,
+    sheet.mos("nfet_01v8_lvt", 800, -60, "vbnc", "vbnc", "tc", "vss", W=2, L=1, nf=1,
               note="weak diode, input vds near 0.2 v")
-    sheet.mos("nfet_01v8_lvt", 800, 180, "tc", "vcm", "vss", "vss", **SIZES["tail"])
+    sheet.resistor(820, 200, "tc", "rc", "vss", **HEADROOM)
+    sheet.mos("nfet_01v8_lvt", 800, 320, "rc", "vcm", "vss", "vss", **SIZES["tail"])
 
-    sheet.text(1100, -460, "decoupling", 0.25)
+    sheet.text(1100, -460, "vbnt: low-voltage replica of the tail cascode over one triode unit", 0.25)
+    sheet.mos("pfet_01v8_lvt", 1100, -300, "pd", "vbp", "vdd", "vdd", **SIZES["load"])
+    sheet.mos("pfet_01v8_lvt", 1100, -180, "vbnt", "vbpc", "pd", "vdd", **SIZES["pcasc"])
+    sheet.mos("nfet_01v8_lvt", 1100, 60, "vbnt", "vcmi", "td", "vss", **SIZES["input"],
+              note="input unit at vcmi puts the cascode drain on the ota tail voltage")
+    sheet.mos("nfet_01v8_lvt", 1100, 180, "td", "vbnt", "cd", "vss", **SIZES["tailcasc"],
+              note="one ota tail cascode unit, gate on the branch output")
+    sheet.mos("nfet_01v8_lvt", 1100, 300, "cd", "vcm", "vss", "vss", **SIZES["tail"],
+              note="triode unit at vcm, so the ota outputs settle at vcm")
+
+    sheet.text(1400, -460, "decoupling", 0.25)
     moscap = dict(W=10, L=10, nf=1)
     for index, line in enumerate(("vbp", "vbpc")):
-        sheet.mos("pfet_01v8_lvt", 1100 + 200 * index, -300, "vdd", line, "vdd", "vdd", **moscap,
+        sheet.mos("pfet_01v8_lvt", 1400 + 200 * index, -300, "vdd", line, "vdd", "vdd", **moscap,
                   note="about 0.8 pf" if index == 0 else None)
     for index in range(4):
-        sheet.mos("nfet_01v8_lvt", 1100 + 200 * index, 60, "vss", "vbnc", "vss", "vss", **moscap,
+        sheet.mos("nfet_01v8_lvt", 1400 + 200 * index, 60, "vss", "vbnc", "vss", "vss", **moscap,
                   note="vbnc recovers with a 50 ns time constant, so its kicks are kept small" if index == 0 else None)
     for index in range(4):
-        sheet.mos("nfet_01v8_lvt", 1100 + 200 * index, 300, "vss", "vcmi", "vss", "vss", **moscap,
+        sheet.mos("nfet_01v8_lvt", 1400 + 200 * index, 300, "vss", "vcmi", "vss", "vss", **moscap,
                   note="vcmi takes the top-plate charge" if index == 0 else None)
+    for index in range(8):
+        sheet.mos("nfet_01v8_lvt", 1400 + 200 * index, 540, "vss", "vbnt", "vss", "vss", **moscap,
+                  note="the ota tail swing kicks vbnt through the cascode gates, so it is held hard"
+                  if index == 0 else None)
     sheet.write(HERE / "bias.sch")
 
 

@@ -1,0 +1,156 @@
+gaincal-pipeline datasheet
+==========================
+
+gaincal-pipeline is an 8-bit, 7 MS/s pipelined ADC for the baseband of a DECT
+receiver, on SKY130 at 1.8 V. Its six identical 1.5-bit stages are
+flip-around MDACs with bottom-plate sampling on cap_mim_m3_1, each around one
+fully differential telescopic cascode OTA. A 2-bit flash resolves the last
+residue. A foreground calibration engine in SystemVerilog corrects each
+stage's interstage gain and DAC step, which fall short of their design values
+because the OTA has a single gain stage.
+
+Every figure in this sheet comes from the schematic netlists (xschem leaf
+cells with junction areas and estimated wire loads) simulated in ngspice,
+unless it says otherwise. No layout has been drawn yet, so no figure comes
+from an extracted netlist, and the model-based figures of the specification
+are not available yet.
+
+Operation
+---------
+
+The converter samples its input directly in stage 1, without a separate
+sample-and-hold. Odd stages and the flash sample on ph1 and amplify or latch
+on ph2, and even stages do the opposite. The top plates of Cs and Cf are held
+at vcmi during sampling and released on the falling early phase, which sets
+the sampling instant, and the stage's comparators latch at the same edge.
+During amplification Cf is flipped to the output and Cs is switched to VREFP,
+VCM or VREFN by the decision d, which gives
+
+   Vres = 2.4 Vin - 1.4 d Vref
+
+with Vref = 0.5 V differential. The comparator thresholds sit at
+plus and minus 0.30 Vref (150 mV differential) and the flash thresholds at
+plus and minus Vref/2 and zero.
+
+The engine captures each stage's two comparator bits and the flash's three
+thermometer bits, aligns them to their sample, and forms
+
+   X = F + 0.5 + sum of c_k,   code = floor(128 + 64 X / (G1 ... G6))
+
+clipped to 0 to 255, where F is the flash count minus 2 and c_k is Dp_k, 0 or
+-Dm_k for d_k = +1, 0 or -1. The coefficients are in flash steps. Sample n's
+code appears after clk edge n+5.
+
+In calibration mode a stage's Cs samples the ladder taps at VCM + 125 mV and
+VCM - 125 mV (swapped by cal_sign) while Cf samples the stage input. The
+calibration input therefore keeps the common mode at VCM.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vinp, vinn
+     - in
+     - analog input, common mode 0.85 V, 1 V peak-to-peak differential full scale
+   * - vrefp, vrefn, vcm
+     - in
+     - references at 1.10, 0.60 and 0.85 V, fed through 50 ohm, 100 pF on chip each
+   * - iref
+     - in
+     - 10 uA reference current into the bias generator
+   * - ph1, ph1e, ph2, ph2e
+     - in
+     - non-overlapping phases of 142.86 ns with 2 ns gaps; the early phases fall 1 ns ahead
+   * - clk
+     - in
+     - engine clock, 7 MHz, rising in the middle of ph1
+   * - rst_n
+     - in
+     - engine reset, active low, restores the design coefficients
+   * - coef_load, coef_data
+     - in
+     - serial coefficient load, one bit a rising edge of coef_load, MSB first
+   * - cal_start
+     - in
+     - starts a foreground calibration (sequencer not built yet)
+   * - code[7:0], valid
+     - out
+     - corrected output code
+   * - cal_busy, cal_done
+     - out
+     - calibration status, held low while the sequencer is absent
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+
+Coefficient registers
+---------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Bits
+     - Format
+     - Design value
+   * - Dp_k, Dm_k (k = 1 to 6)
+     - 20
+     - unsigned, 10 fractional bits, flash steps
+     - 2.8 x 2.4^(6-k)
+   * - G_k
+     - 18
+     - unsigned, 16 fractional bits
+     - 2.4
+   * - S
+     - 24
+     - unsigned, 24 fractional bits
+     - 64 / (G1 ... G6)
+
+The load order is Dp1, Dm1, ... Dp6, Dm6, G1 ... G6, S, 372 bits in all. The
+registers are not valid during a load.
+
+Performance
+-----------
+
+PERFORMANCE_TABLE
+
+Changes from the reference design
+---------------------------------
+
+The OTA is carried over from the op-amp of the design report "High
+gain-bandwidth op-amp for a DECT switched-capacitor filter" (section 1,
+Design), a fully differential telescopic cascode with a low-voltage cascode
+bias and triode-transistor common-mode feedback at 3.3 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Reason
+   * - Supply from 3.3 V to 1.8 V, full scale 1 V peak-to-peak differential
+     - The five-device stack of the telescopic cascode leaves about 0.5 V of
+       swing a side at 1.62 V.
+   * - Input pair on nfet_01v8_lvt, pfet loads and cascodes on pfet_01v8_lvt
+     - The standard-threshold devices leave no headroom at 1.62 V.
+   * - Lengths above minimum (input 0.4 um, nfet cascode 2.2 um, pfet load 1 um)
+     - A single stage must reach about 55 dB; the report's minimum lengths gave
+       about 43 dB.
+   * - Phase margin 60 to 75 degrees, set by the nfet cascode's size against the
+       next stage's load
+     - The report's 93 degrees settled in 187 ns; a pipeline stage must settle
+       to 0.1% in 55 ns.
+   * - A tail cascode on its own bias line over the triode CMFB devices
+     - In a pipeline, a stage's input common mode moves the summing nodes. With
+       the triode devices' Vds at the tail node, the output common mode
+       followed with a gain of about 4, and the error grew from stage to stage.
+   * - Every OTA device drawn as identical units, every bias replica one unit
+     - The models bin on total width, so scaled replicas missed by 20%.
+   * - Load of about 360 fF a side instead of 1 to 5 pF
+     - The load is the next stage's capacitors and comparators.
+   * - Remaining gain error corrected by the calibration engine
+     - A second gain stage would cost headroom, power and stability margin.
