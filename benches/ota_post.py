@@ -9,21 +9,9 @@ from gaincal import loop, waveform
 folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 
 
-def injected(mode):
-    sign = -1 if mode == "d" else 1
-    runs = []
-    for kind in ("v", "i"):
-        data = waveform.read(folder / f"ota_{mode}{kind}.txt",
-                             ["frequency", "v(outp)", "v(outn)", "i(vprobe_p)", "i(vprobe_n)"])
-        runs.append(((data["v(outp)"] + sign * data["v(outn)"]) / 2,
-                     (data["i(vprobe_p)"] + sign * data["i(vprobe_n)"]) / 2))
-    frequency = data["frequency"].real
-    return frequency, loop.tian(runs[0][0], runs[0][1], runs[1][0], runs[1][1])
-
-
-frequency, differential = injected("d")
+frequency, differential = loop.probed_loop(folder, "d")
 f_cross, margin = loop.crossover(frequency, differential)
-_, common = injected("c")
+_, common = loop.probed_loop(folder, "c")
 f_cross_cm, margin_cm = loop.crossover(frequency, common)
 
 data = waveform.read(folder / "ota_dv.txt", ["v(oap)", "v(oan)", "v(xdut.sump)", "v(xdut.sumn)"])

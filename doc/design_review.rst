@@ -24,8 +24,10 @@ it is still open.
      - The flash latches on the falling ph1e with the odd stages. The engine
        captures sample n at clk edges n+1 (stages 1, 2), n+2 (3, 4), n+3 (5, 6)
        and n+4 (flash).
-     - ``make review-flash`` (stage 6 and the flash, the flash code must step
-       through 0 to 3); rows convert_tt and convert.
+     - review_flash bench (``make review-flash``): stage 6 and the flash, the
+       flash code must step through 0 to 3 (rows review_flash_codes,
+       review_flash_monotonic, review_flash_errors); rows convert_tt and
+       convert.
    * - 2
      - Force lines changed in the middle of stage 2's amplify phase, leaving
        too little time to settle a DAC step and booking settings to the wrong
@@ -33,8 +35,9 @@ it is still open.
      - serious
      - Force and calibration settings are held in latches that are
        transparent only in the stage's own sampling phase.
-     - ``make review-force`` (stage 2 at ss_hot with force_d toggled 35 ns
-       into ph1, residue equal to the static case within 0.1%).
+     - review_force bench (``make review-force``): stage 2 loaded by stage 3
+       with force_d toggled 35 ns into ph1, residue equal to the static case
+       within 0.1% at every corner (row review_force_error).
    * - 3
      - Calibration readings at plus and minus Vref/2 sat exactly on back-end
        thresholds, so every DAC step came out as one flash step.
@@ -42,20 +45,25 @@ it is still open.
      - Interstage gain 2.4, ABBA pairs, 64 averaged pairs with fractional
        bits and a 0.5 LSB triangle on the input. The transistor run takes its
        coefficients from the stage bench through the engine's estimator.
-     - tests/test_estimator.py (readings 1.25 mV inside a flash threshold);
-       the adc bench's stage bench.
+     - tests/test_pipeline.py (estimator on readings 1.25 mV inside a flash
+       threshold, which still misses its 0.05 step bound and is kept as an
+       expected failure); the adc bench's stage bench and the engine's
+       estimator in Icarus.
    * - 4
      - With an interstage gain of 2 and a 50 dB OTA, one raw step was wider
        than an output LSB, which gave missing codes.
      - serious
      - Cs:Cf = 7:5, gain 2.4, thresholds at plus and minus 0.30 Vref.
-     - tests/test_correction.py (dense ramp at a 50 dB OTA, no missing code,
-       DNL within 0.5 LSB).
+     - tests/test_pipeline.py and tests/test_rtl.py (dense ramp at a 50 dB
+       OTA, no missing code, DNL within 0.5 LSB, and the RTL against its
+       Python twin).
    * - 5
      - The flash count used as F gave 2 LSB of offset and lost codes 0 and 1.
      - minor
      - F is the count minus 2 and X = F + 0.5 + the sum of the stage terms.
-     - tests/test_correction.py (code mapping at mid-scale and both ends).
+     - tests/test_pipeline.py and tests/test_rtl.py (code mapping at
+       mid-scale and both ends). The code is truncated, not rounded, which is
+       what that mapping requires.
    * - 6
      - In the amplify phase the summing nodes are isolated, so the operating
        point put them far from VCMI and the AC analysis linearised a dead OTA.
@@ -122,5 +130,12 @@ A second reading of the plan, again without simulation, gave two more cases.
      - serious
      - Fixed in the circuit. In calibration mode Cs samples the ladder taps at
        VCM + 125 mV and VCM - 125 mV, swapped by cal_sign, so the common mode
-       stays at VCM.
-     - mdac_core (switches scp and scn); the stage bench in both modes.
+       stays at VCM. The first whole-converter run showed that the same
+       mechanism broke normal operation too (the output common mode grew from
+       stage to stage), and the OTA's CMFB was changed so that the output
+       common mode no longer follows the summing nodes.
+     - The adc bench's stage bench runs both calibration signs on every stage
+       at every corner and prints the summing-node common mode in normal and
+       calibration sampling; the chain bench (row cm_error) holds the output
+       common mode of three stages within 20 mV for input common modes of
+       0.80 to 0.92 V.

@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from gaincal import waveform
+
 
 class LoopError(ValueError):
     pass
@@ -59,3 +61,15 @@ def low_frequency_gain_db(frequency, output, summing, at=1e5):
     if abs(summing[k]) == 0:
         raise LoopError("no signal on the summing nodes")
     return 20 * np.log10(abs(output[k]) / abs(summing[k]))
+
+
+def probed_loop(folder, mode):
+    """Loop gain of the ota bench's probe runs: mode "d" (differential) or "c" (common mode)."""
+    sign = -1 if mode == "d" else 1
+    runs = []
+    for kind in ("v", "i"):
+        data = waveform.read(folder / f"ota_{mode}{kind}.txt",
+                             ["frequency", "v(outp)", "v(outn)", "i(vprobe_p)", "i(vprobe_n)"])
+        runs.append(((data["v(outp)"] + sign * data["v(outn)"]) / 2,
+                     (data["i(vprobe_p)"] + sign * data["i(vprobe_n)"]) / 2))
+    return data["frequency"].real, tian(runs[0][0], runs[0][1], runs[1][0], runs[1][1])
