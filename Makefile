@@ -38,11 +38,12 @@ lint-rtl:
 test: all
 	python3 -m pytest -q tests
 
+# every configuration runs, and the pending list is printed whatever the verdict
 signoff: all
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 check: all test signoff
-	@echo "== signoff/pending"; cat signoff/pending
 
 tt: all
 	signoff sim signoff/gaincal.toml adc --corner tt

@@ -22,12 +22,13 @@ VREF = 0.5
 WARMUP = 2
 PLANNED = 12
 CONVERSIONS = 32
-MAX_STEP = "2n"
+MAX_STEP = "5n"
 LATENCY = 5
 SINE_FREQUENCY = 656.25e3
 SINE_AMPLITUDE = 10 ** (-1 / 20) * VREF
 STAGES = stagefit.STAGES
 FORCE_LINES = ("fe", "fh", "fl", "ce", "cs")
+OTHER_CELLS = ("comparator", "stage_logic", "bias", "ref_ladder", "clock_driver")
 
 
 class BenchError(RuntimeError):
@@ -60,6 +61,14 @@ def deck(title, body):
         title,
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
+    ]
+    # signoff hands over mdac_core alone, so the other leaf cells come from the netlist build
+    for cell in OTHER_CELLS:
+        netlist = ROOT / "build/xschem" / f"{cell}.spice"
+        if not netlist.is_file():
+            raise BenchError(f"{netlist} is missing; run make netlist")
+        lines.append(f".include {netlist}")
+    lines += [
         f".include {ROOT}/spice/stage.sp",
         f".include {ROOT}/spice/flash.sp",
         f".include {ROOT}/spice/adc.sp",
@@ -149,6 +158,9 @@ def stage_bench(run, vdd):
         report[f"stage{k}_sum_cm_mv"] = 1e3 * np.mean(common(*summing, settled[planned]))
         report[f"stage{k}_sum_cm_cal0_mv"] = 1e3 * common(*summing, settled[-2])
         report[f"stage{k}_sum_cm_cal1_mv"] = 1e3 * common(*summing, settled[-1])
+    shifts = [abs(report[f"stage{k}_sum_cm_cal{sign}_mv"] - report[f"stage{k}_sum_cm_mv"])
+              for k in range(1, STAGES + 1) for sign in (0, 1)]
+    report["cal_cm_shift_mv"] = max(shifts)
     vref = float(np.mean(differential("vrefp", "vrefn", np.array([sample_time(1, n) for n in planned]))))
     return results, vref, report
 

@@ -135,7 +135,7 @@ A second reading of the plan, again without simulation, gave two more cases.
        stage to stage), and the OTA's CMFB was changed so that the output
        common mode no longer follows the summing nodes.
      - The adc bench's stage bench runs both calibration signs on every stage
-       at every corner and prints the summing-node common mode in normal and
-       calibration sampling; the chain bench (row cm_error) holds the output
-       common mode of three stages within 20 mV for input common modes of
-       0.80 to 0.92 V.
+       at every corner, and row cal_cm_shift holds each stage's summing-node
+       common mode in calibration within 10 mV of normal sampling. The chain
+       bench (row cm_error) holds the output common mode of three stages
+       within 20 mV for input common modes of 0.80 to 0.92 V.
