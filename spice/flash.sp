@@ -2,10 +2,22 @@
 
 .subckt flash inp inn t125p t125n vcm clk f2 f1 f0 vdd vss
 
-* stage 6 sees the 240 fF a side that a seventh stage's Cs and Cf would be,
-* which also holds the comparators' kickback on its outputs to about 15 mV
+* stage 6 sees the 240 fF a side that a seventh stage's Cs and Cf would be
 xloadp inp vcm sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5 MF=1 m=1
 xloadn inn vcm sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5 MF=1 m=1
+
+* kickback neutralisation. The comparators' input channels form as the latch starts and pull
+* stage 6's outputs down, mostly in common mode, which moves the outer thresholds outward.
+* These devices are in inversion during reset and give their channel charge back on the
+* same clk edge. They add roughly 40 fF a side while stage 6 amplifies.
+xneutp clk inp clk vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=5
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xneutn clk inn clk vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=5
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * +250 mV
 xhigh inp inn t125p t125n clk f2 high_b vdd vss comparator
