@@ -117,7 +117,94 @@ registers are not valid during a load.
 Performance
 -----------
 
-PERFORMANCE_TABLE
+Figures from the schematic netlists in ngspice, printed by the whole
+``signoff run`` inside ``make check`` (.ci/run on a clean clone,
+2026-12-25). Corners: tt at 1.8 V and 27 C; ss at 1.62 V and -20 C
+(ss_cold) and 85 C (ss_hot), with high resistors and capacitors; ff at
+1.98 V and 85 C (ff_hot), with low resistors and capacitors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Typical (tt)
+     - Worst corner
+     - Limit
+   * - Sine-fit rms error
+     - 32 calibrated conversions, -1 dBFS, 656.25 kHz, 7 MS/s
+     - 0.307 LSB
+     - 0.307 LSB (tt); 0.261 to 0.307 over the corners
+     - at most 0.5 LSB
+   * - Supply power
+     - converting; the vdd supply of the stages, flash, bias and clock drivers
+     - 2.05 mW
+     - 2.39 mW (ff_hot)
+     - at most 14 mW at tt
+   * - Stage 1 settling to 0.1%
+     - full-scale residue step, loaded by stage 2
+     - 7.9 ns
+     - 16.3 ns (ss_hot)
+     - at most 55 ns
+   * - OTA DC gain
+     - amplify phase, loaded by the next stage
+     - 57.7 dB
+     - 54.5 dB (ss_hot)
+     - at least 50 dB
+   * - Differential loop phase margin
+     - amplify phase
+     - 70.5 deg
+     - 70.3 to 73.1 deg
+     - 60 to 75 deg
+   * - Common-mode loop phase margin
+     -
+     - 79.7 deg
+     - 79.7 deg (tt)
+     - at least 45 deg
+   * - Start-up
+     - bias and OTA common mode settled after the supply ramp
+     - 0.13 us
+     - 0.17 us (ss_cold)
+     - at most 10 us
+   * - Comparator offset, sigma
+     - 30 fixed-seed mismatch samples, untrimmed
+     - 8.05 mV
+     - only tt is run
+     - at most 15 mV
+   * - Output common-mode error
+     - three chained stages, input common mode 0.80 to 0.92 V
+     - 8.6 mV
+     - 10.7 mV (ff_hot)
+     - at most 20 mV (project row)
+   * - Summing-node common mode, calibration against normal sampling
+     - stages 1 to 6, either cal_sign
+     - 2.0 mV
+     - 6.2 mV (ss_hot)
+     - at most 10 mV (project row)
+
+The power figure is the average current of the vdd supply times its voltage
+over the 32 conversions. The reference ladder is fed from the external
+VREFP and VREFN and is not counted in it, and the engine is simulated as
+logic in Icarus and draws nothing. The
+specification's SNDR and DNL rows are judged on the real-number model, which
+is not built yet, so this sheet gives no SNDR, DNL or ENOB.
+
+.. figure:: img/codes_tt.png
+
+   32 conversions at tt with the three-parameter sine fit, and the error of
+   each code against the fit (adc bench, schematic).
+
+.. figure:: img/loop_gain.png
+
+   Differential loop gain of stage 1 in the amplify phase at the four corners
+   (ota bench, schematic).
+
+.. figure:: img/settle.png
+
+   Stage 1 residue step, loaded by stage 2, at the four corners (settle
+   bench, schematic).
+
+The plots are written by doc/plots.py from the run folders of that run.
 
 Changes from the reference design
 ---------------------------------
