@@ -169,7 +169,7 @@ Figures from the schematic netlists in ngspice, printed by the whole
    * - Comparator offset, sigma
      - 30 fixed-seed mismatch samples, untrimmed
      - 8.05 mV
-     - only tt is run
+     - 8.63 mV (ss_hot, from ``signoff sim`` of the comp bench)
      - at most 15 mV
    * - Output common-mode error
      - three chained stages, input common mode 0.80 to 0.92 V

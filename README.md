@@ -40,11 +40,16 @@ netlist, and the real-number model is not built, so no figure comes from it.
 | ota_pm: differential loop phase margin (ota) | 60 to 75 deg | 70.53 | 72.73 | 73.13 | 70.28 |
 | cmfb_pm: common-mode loop phase margin (ota) | at least 45 deg | 79.71 | 81.95 | 80.64 | 80.09 |
 | startup: bias and OTA common mode settled after the supply ramp (startup) | at most 10 us | 0.128 | 0.168 | 0.163 | 0.118 |
-| comp_offset: comparator offset sigma, 30 fixed-seed mismatch samples (comp) | at most 15 mV | 8.05 | | | |
+| comp_offset: comparator offset sigma, 30 fixed-seed mismatch samples (comp) | at most 15 mV | 8.05 | 8.53 * | 8.63 * | 7.90 * |
 | cal_cm_shift: summing-node common mode, calibration against normal sampling (adc) | at most 10 mV | 2.02 | 2.72 | 6.18 | 3.66 |
 | review_flash_errors: misread flash codes, stage 6 with the flash (review_flash) | at most 0 | 0 | 0 | 0 | 0 |
 | review_force_error: stage 2 residue with force_d toggled mid-phase (review_force) | at most 0.1 % | 0.0004 | 0.0003 | 0.0003 | 0.0031 |
 | cm_error: output common mode of three chained stages (chain) | at most 20 mV | 8.62 | 6.33 | 5.46 | 10.65 |
+
+\* The whole run judges comp_offset at tt alone, as the specification's
+mismatch rows are. The other three corners come from
+`signoff sim signoff/gaincal.toml comp --corner C`, run once each with the
+same circuits and comp bench.
 
 review_flash also saw all four flash codes, in order, at every corner (rows
 review_flash_codes and review_flash_monotonic). The power figures at the
@@ -68,15 +73,19 @@ Run times, measured on this machine (eight cores):
 
 - adc bench alone at tt (`make tt`): 14 min 19 s of CPU, under the budget of
   15 CPU minutes a corner. The other corners were not timed alone since the
-  flash's kickback neutralisation went in; inside `make check`, with eight
-  simulations sharing eight cores, they took 13.7 to 15.9 min of wall time
-  each. Before that change, with a 2 ns time step, the four corners took 17.5
+  flash's kickback neutralisation went in; inside the first clean run of
+  `make check` below, with eight simulations sharing eight cores, they took
+  13.7 to 15.9 min of wall time each. Before that change, with a 2 ns time step, the four corners took 17.5
   to 19.8 CPU minutes. A 5 ns step, which the plan allows, brought tt from
   19.2 to 18.0 minutes with every figure unchanged, and was kept; no saved
   node was dropped and the circuit was not cut.
 - A 4-cycle run of the converter at tt, before the flash change: 132 s of
   CPU, including the operating point.
-- The whole of .ci/run on a clean clone: CI_TIME.
+- The whole of .ci/run on a clean clone: 16 min 14 s of wall time and
+  117 CPU minutes, with nothing else running. A second clean run after the
+  last change to signoff/pending took 19 min 53 s and 121 CPU minutes, with
+  an 8-minute comparator run sharing the machine, and printed the same
+  figures.
 
 ## Commands
 
@@ -96,6 +105,9 @@ signed off. A row that is not met yet stands in signoff/pending with its
 reason, and `make check` prints that list at the end. The other tools are
 ngspice with XSPICE and d_cosim, xschem, Icarus Verilog, Yosys, and Python 3
 with numpy, scipy and pytest, all of which .ci/run installs or checks for.
+
+doc/plots.py writes the datasheet's plots from a run folder and needs
+matplotlib, which `make check` does not use.
 
 ## Layout of the project
 
