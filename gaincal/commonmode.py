@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from gaincal.flash import falling_edges
+
 
 class CommonModeError(ValueError):
     pass
@@ -19,11 +21,7 @@ def amplify_ends(time, clock, after=0.0, before=0.5e-9):
     if clock.max() - clock.min() < 0.1:
         raise CommonModeError("clock does not switch")
 
-    middle = (clock.min() + clock.max()) / 2
-    high = clock > middle
-    falls = np.nonzero(high[:-1] & ~high[1:])[0]
-    fraction = (clock[falls] - middle) / (clock[falls] - clock[falls + 1])
-    edges = time[falls] + fraction * (time[falls + 1] - time[falls])
+    edges = falling_edges(time, clock, (clock.min() + clock.max()) / 2)
     moments = edges - before
     return moments[(edges > after) & (moments > time[0])]
 

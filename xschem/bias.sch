@@ -25,6 +25,7 @@ C {lab_pin.sym} 20 270 0 0 {name=l5 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} -20 300 0 0 {name=l6 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 330 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l8 sig_type=std_logic lab=vss}
+T {1:1, 10 ua} 40 290 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M3 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 270 0 0 {name=l9 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 180 300 0 0 {name=l10 sig_type=std_logic lab=iref}
@@ -36,6 +37,7 @@ C {lab_pin.sym} 320 270 0 0 {name=l13 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 280 300 0 0 {name=l14 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 320 330 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 300 0 0 {name=l16 sig_type=std_logic lab=vss}
+T {second sink} 340 290 0 0 0.15 0.15 {}
 T {low-voltage cascode for the pfet stack} 0 -460 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M5 W=3 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -270 0 0 {name=l17 sig_type=std_logic lab=vbpc}
@@ -54,22 +56,26 @@ C {lab_pin.sym} 220 -150 0 0 {name=l25 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 180 -180 0 0 {name=l26 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 220 -210 0 0 {name=l27 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 220 -180 0 0 {name=l28 sig_type=std_logic lab=vdd}
+T {ota cascode unit} 240 -190 0 0 0.15 0.15 {}
 T {vcmi: replica of one half of the ota, tail node raised for the tail cascode} 500 -460 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -300 0 0 {name=M8 W=15 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 -270 0 0 {name=l29 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 480 -300 0 0 {name=l30 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 520 -330 0 0 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 520 -300 0 0 {name=l32 sig_type=std_logic lab=vdd}
+T {ota load unit} 540 -310 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -180 0 0 {name=M9 W=10 L=0.35 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 -150 0 0 {name=l33 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 480 -180 0 0 {name=l34 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 520 -210 0 0 {name=l35 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 520 -180 0 0 {name=l36 sig_type=std_logic lab=vdd}
+T {ota cascode unit} 540 -190 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -60 0 0 {name=M10 W=18 L=2.2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 -90 0 0 {name=l37 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 480 -60 0 0 {name=l38 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 520 -30 0 0 {name=l39 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 520 -60 0 0 {name=l40 sig_type=std_logic lab=vss}
+T {ota cascode unit} 540 -70 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 60 0 0 {name=M11 W=8 L=0.4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 30 0 0 {name=l41 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 480 60 0 0 {name=l42 sig_type=std_logic lab=vcmi}
@@ -86,17 +92,20 @@ C {lab_pin.sym} 520 290 0 0 {name=l48 sig_type=std_logic lab=rb}
 C {lab_pin.sym} 480 320 0 0 {name=l49 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 520 350 0 0 {name=l50 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 320 0 0 {name=l51 sig_type=std_logic lab=vss}
+T {ota triode unit at vcm} 540 310 0 0 0.15 0.15 {}
 T {vbnc: weak diode over the raised tail replica} 800 -460 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -300 0 0 {name=M13 W=15 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -270 0 0 {name=l52 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 780 -300 0 0 {name=l53 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 820 -330 0 0 {name=l54 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 -300 0 0 {name=l55 sig_type=std_logic lab=vdd}
+T {ota load unit} 840 -310 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -180 0 0 {name=M14 W=10 L=0.35 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -150 0 0 {name=l56 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 780 -180 0 0 {name=l57 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 820 -210 0 0 {name=l58 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 820 -180 0 0 {name=l59 sig_type=std_logic lab=vdd}
+T {ota cascode unit} 840 -190 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -60 0 0 {name=M15 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -90 0 0 {name=l60 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 780 -60 0 0 {name=l61 sig_type=std_logic lab=vbnc}
@@ -107,22 +116,26 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 820 200 0 0 {name=R2 L=9 model=res_high_po
 C {lab_pin.sym} 820 170 0 0 {name=l64 sig_type=std_logic lab=tc}
 C {lab_pin.sym} 820 230 0 0 {name=l65 sig_type=std_logic lab=rc}
 C {lab_pin.sym} 800 200 0 0 {name=l66 sig_type=std_logic lab=vss}
+T {same drop as the vcmi replica} 860 190 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 320 0 0 {name=M16 W=3 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 290 0 0 {name=l67 sig_type=std_logic lab=rc}
 C {lab_pin.sym} 780 320 0 0 {name=l68 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 820 350 0 0 {name=l69 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 320 0 0 {name=l70 sig_type=std_logic lab=vss}
+T {ota triode unit at vcm} 840 310 0 0 0.15 0.15 {}
 T {vbnt: low-voltage replica of the tail cascode over one triode unit} 1100 -460 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -300 0 0 {name=M17 W=15 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 -270 0 0 {name=l71 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1080 -300 0 0 {name=l72 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1120 -330 0 0 {name=l73 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1120 -300 0 0 {name=l74 sig_type=std_logic lab=vdd}
+T {ota load unit} 1140 -310 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -180 0 0 {name=M18 W=10 L=0.35 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 -150 0 0 {name=l75 sig_type=std_logic lab=vbnt}
 C {lab_pin.sym} 1080 -180 0 0 {name=l76 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1120 -210 0 0 {name=l77 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1120 -180 0 0 {name=l78 sig_type=std_logic lab=vdd}
+T {ota cascode unit} 1140 -190 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 60 0 0 {name=M19 W=8 L=0.4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 30 0 0 {name=l79 sig_type=std_logic lab=vbnt}
 C {lab_pin.sym} 1080 60 0 0 {name=l80 sig_type=std_logic lab=vcmi}

@@ -76,13 +76,15 @@ class Sheet:
         if note:
             self.text(x + 40, y - 10, note, 0.15)
 
-    def mim(self, x, y, top, bottom):
+    def mim(self, x, y, top, bottom, note=None):
         self.lines.append(
             f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={self.name('C')} model=cap_mim_m3_1 "
             f"W={MIM_UNIT['W']} L={MIM_UNIT['L']} MF=1 spiceprefix=X}}"
         )
         self.label(x + CAP_PINS["top"][0], y + CAP_PINS["top"][1], top)
         self.label(x + CAP_PINS["bottom"][0], y + CAP_PINS["bottom"][1], bottom)
+        if note:
+            self.text(x + 40, y - 10, note, 0.15)
 
     def wire_load(self, x, y, net, value, note):
         self.lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={self.name('Cw')} m=1 value={value}}}")
@@ -198,7 +200,8 @@ def draw_mdac_core():
         summing, cs_bottom, cf_bottom = f"sum{s}", f"csb{s}", f"cfb{s}"
         sheet.text(0, y - 120, f"{s} side: cs 7 units, cf 5 units, top plates on {summing}", 0.25)
         for unit in range(7):
-            sheet.mim(unit * 80, y, summing, cs_bottom)
+            sheet.mim(unit * 80, y, summing, cs_bottom,
+                      note="20 ff unit, 3 x 3 um; 240 ff a side holds kt/c noise near 0.13 mv" if unit == 0 else None)
         for unit in range(5):
             sheet.mim(700 + unit * 80, y, summing, cf_bottom)
 
@@ -239,37 +242,37 @@ def draw_bias():
 
     sheet.text(-200, -460, "reference mirror", 0.25)
     sheet.mos("nfet_01v8", -200, 300, "iref", "iref", "vss", "vss", **sink, note="10 ua reference")
-    sheet.mos("nfet_01v8", 0, 300, "vbpc", "iref", "vss", "vss", **sink)
+    sheet.mos("nfet_01v8", 0, 300, "vbpc", "iref", "vss", "vss", **sink, note="1:1, 10 ua")
     sheet.mos("nfet_01v8", 200, 300, "vbp", "iref", "vss", "vss", **sink, note="two sinks give 20 ua")
-    sheet.mos("nfet_01v8", 300, 300, "vbp", "iref", "vss", "vss", **sink)
+    sheet.mos("nfet_01v8", 300, 300, "vbp", "iref", "vss", "vss", **sink, note="second sink")
 
     sheet.text(0, -460, "low-voltage cascode for the pfet stack", 0.25)
     sheet.mos("pfet_01v8_lvt", 0, -300, "vbpc", "vbpc", "vdd", "vdd", W=3, L=2, nf=1,
               note="weak diode, vsd of the load near 0.25 v")
     sheet.mos("pfet_01v8_lvt", 200, -300, "pa", "vbp", "vdd", "vdd", **SIZES["load"], note="one ota unit")
-    sheet.mos("pfet_01v8_lvt", 200, -180, "vbp", "vbpc", "pa", "vdd", **SIZES["pcasc"])
+    sheet.mos("pfet_01v8_lvt", 200, -180, "vbp", "vbpc", "pa", "vdd", **SIZES["pcasc"], note="ota cascode unit")
 
     sheet.text(500, -460, "vcmi: replica of one half of the ota, tail node raised for the tail cascode", 0.25)
-    sheet.mos("pfet_01v8_lvt", 500, -300, "pb", "vbp", "vdd", "vdd", **SIZES["load"])
-    sheet.mos("pfet_01v8_lvt", 500, -180, "vcmi", "vbpc", "pb", "vdd", **SIZES["pcasc"])
-    sheet.mos("nfet_01v8_lvt", 500, -60, "vcmi", "vbnc", "nb", "vss", **SIZES["ncasc"])
+    sheet.mos("pfet_01v8_lvt", 500, -300, "pb", "vbp", "vdd", "vdd", **SIZES["load"], note="ota load unit")
+    sheet.mos("pfet_01v8_lvt", 500, -180, "vcmi", "vbpc", "pb", "vdd", **SIZES["pcasc"], note="ota cascode unit")
+    sheet.mos("nfet_01v8_lvt", 500, -60, "vcmi", "vbnc", "nb", "vss", **SIZES["ncasc"], note="ota cascode unit")
     sheet.mos("nfet_01v8_lvt", 500, 60, "nb", "vcmi", "tb", "vss", **SIZES["input"],
               note="input unit, gate on the cascode drain")
     sheet.resistor(520, 200, "tb", "rb", "vss", **HEADROOM,
                    note="the drop at one unit current is the vds of the ota tail cascode")
-    sheet.mos("nfet_01v8_lvt", 500, 320, "rb", "vcm", "vss", "vss", **SIZES["tail"])
+    sheet.mos("nfet_01v8_lvt", 500, 320, "rb", "vcm", "vss", "vss", **SIZES["tail"], note="ota triode unit at vcm")
 
     sheet.text(800, -460, "vbnc: weak diode over the raised tail replica", 0.25)
-    sheet.mos("pfet_01v8_lvt", 800, -300, "pc", "vbp", "vdd", "vdd", **SIZES["load"])
-    sheet.mos("pfet_01v8_lvt", 800, -180, "vbnc", "vbpc", "pc", "vdd", **SIZES["pcasc"])
+    sheet.mos("pfet_01v8_lvt", 800, -300, "pc", "vbp", "vdd", "vdd", **SIZES["load"], note="ota load unit")
+    sheet.mos("pfet_01v8_lvt", 800, -180, "vbnc", "vbpc", "pc", "vdd", **SIZES["pcasc"], note="ota cascode unit")
     sheet.mos("nfet_01v8_lvt", 800, -60, "vbnc", "vbnc", "tc", "vss", W=2, L=1, nf=1,
               note="weak diode, input vds near 0.2 v")
-    sheet.resistor(820, 200, "tc", "rc", "vss", **HEADROOM)
-    sheet.mos("nfet_01v8_lvt", 800, 320, "rc", "vcm", "vss", "vss", **SIZES["tail"])
+    sheet.resistor(820, 200, "tc", "rc", "vss", **HEADROOM, note="same drop as the vcmi replica")
+    sheet.mos("nfet_01v8_lvt", 800, 320, "rc", "vcm", "vss", "vss", **SIZES["tail"], note="ota triode unit at vcm")
 
     sheet.text(1100, -460, "vbnt: low-voltage replica of the tail cascode over one triode unit", 0.25)
-    sheet.mos("pfet_01v8_lvt", 1100, -300, "pd", "vbp", "vdd", "vdd", **SIZES["load"])
-    sheet.mos("pfet_01v8_lvt", 1100, -180, "vbnt", "vbpc", "pd", "vdd", **SIZES["pcasc"])
+    sheet.mos("pfet_01v8_lvt", 1100, -300, "pd", "vbp", "vdd", "vdd", **SIZES["load"], note="ota load unit")
+    sheet.mos("pfet_01v8_lvt", 1100, -180, "vbnt", "vbpc", "pd", "vdd", **SIZES["pcasc"], note="ota cascode unit")
     sheet.mos("nfet_01v8_lvt", 1100, 60, "vbnt", "vcmi", "td", "vss", **SIZES["input"],
               note="input unit at vcmi puts the cascode drain on the ota tail voltage")
     sheet.mos("nfet_01v8_lvt", 1100, 180, "td", "vbnt", "cd", "vss", **SIZES["tailcasc"],

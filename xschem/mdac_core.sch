@@ -58,6 +58,7 @@ T {p side: cs 7 units, cf 5 units, top plates on sump} 0 -620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -500 0 0 {name=C1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -530 0 0 {name=l13 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 0 -470 0 0 {name=l14 sig_type=std_logic lab=csbp}
+T {20 ff unit, 3 x 3 um; 240 ff a side holds kt/c noise near 0.13 mv} 40 -510 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 80 -500 0 0 {name=C2 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 80 -530 0 0 {name=l15 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 80 -470 0 0 {name=l16 sig_type=std_logic lab=csbp}
@@ -192,6 +193,7 @@ T {n side: cs 7 units, cf 5 units, top plates on sumn} 0 280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=C13 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l105 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 0 430 0 0 {name=l106 sig_type=std_logic lab=csbn}
+T {20 ff unit, 3 x 3 um; 240 ff a side holds kt/c noise near 0.13 mv} 40 390 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 80 400 0 0 {name=C14 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 80 370 0 0 {name=l107 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 80 430 0 0 {name=l108 sig_type=std_logic lab=csbn}
