@@ -111,7 +111,7 @@ def draw_stage_logic():
         sheet.wire_load(2500, row * 400, enable, "10f", "about 10 ff of route")
         sheet.wire_load(2650, row * 400, f"{enable}_b", "10f", "about 10 ff of route")
 
-    sheet.write(HERE / "stage_logic.sch")
+    sheet.write(HERE / "stage_logic.sch", generator="draw_logic.py")
 
 
 if __name__ == "__main__":
