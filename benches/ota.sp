@@ -1,5 +1,7 @@
 ota: mdac_core in the amplify phase, loop gain by Tian's method
 
+.include $ROOT/spice/stage.sp
+
 .param vref_half=0.25 vcm_level=0.85
 
 vsupply vdd 0 {vdd}
@@ -41,6 +43,8 @@ iprobe_n 0 outn dc 0 ac 0
 * next stage sampling the residue
 xload outp outn loadap loadan loadap loadan vrefp vrefn vcm vcalh vcall vcmi vbp vbpc vbnc vbnt
 + high low high low low high high low low high low high low high low high low high vdd vss mdac_core
+
+xwire outp outn vss interstage_wire
 
 * comparators of the next stage, held in reset while it samples
 xhi outp outn t75p t75n low hi hi_b vdd vss comparator

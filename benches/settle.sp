@@ -1,5 +1,7 @@
 settle: first stage loaded by the second, full-scale residue step from reset
 
+.include $ROOT/spice/stage.sp
+
 .param vref_half=0.25 vcm_level=0.85 vin_diff=0.2
 .param t_first=69.43n t_start=71.43n t_sample=140.86n t_early=139.86n t_amplify=142.86n edge=0.3n
 
@@ -63,6 +65,8 @@ xdut inp inn outp outn outp outn vrefp vrefn vcm vcalh vcall vcmi vbp vbpc vbnc 
 xload outp outn loadp loadn loadp loadn vrefp vrefn vcm vcalh vcall vcmi vbp vbpc vbnc vbnt
 + sample2 sample2_b early2 early2_b amplify2 amplify2_b sample2 sample2_b low high low high low high low high amplify2 amplify2_b
 + vdd vss mdac_core
+
+xwire outp outn vss interstage_wire
 
 * comparators of the next stage, held in reset while it samples
 xhi outp outn t75p t75n low hi hi_b vdd vss comparator

@@ -224,9 +224,6 @@ def draw_mdac_core():
         sheet.mos("nfet_01v8_lvt", 750, y, cs_bottom, side["down"], "vrefn", "vss", **REFERENCE["n"], note="to vrefn")
         transmission_gate(sheet, 900, y, cs_bottom, "vcm", "dz", "dz_b", sizes=REFERENCE, note="to vcm, sized as the reference switches")
 
-        sheet.wire_load(1300, y - 400, summing, "15f", "summing node and top-plate wiring")
-        sheet.wire_load(1400, y - 400, side["out"], "20f", "output wiring to the next stage")
-
     transmission_gate(sheet, 0, 1100, "outp", "outn", "smp", "smp_b", note="output reset, shorts the ota outputs while sampling")
     sheet.write(HERE / "mdac_core.sch")
     symbol(HERE / "mdac_core.sym", MDAC_PINS)
