@@ -52,23 +52,52 @@ def crossover(frequency, gain):
     return f_cross, 180.0 + np.degrees(phase_cross)
 
 
+def nearest(frequency, at):
+    """Index of the sweep point nearest to a frequency inside the sweep."""
+    frequency = np.asarray(frequency).real.astype(float)
+    if frequency.size == 0 or at < frequency[0] or at > frequency[-1]:
+        raise LoopError(f"{at} Hz lies outside the sweep")
+    return int(np.argmin(np.abs(np.log(frequency / at))))
+
+
 def low_frequency_gain_db(frequency, output, summing, at=1e5):
     """OTA gain from the summing-node difference to the output difference, read at one frequency."""
-    frequency = np.asarray(frequency, dtype=float)
-    if at < frequency[0] or at > frequency[-1]:
-        raise LoopError(f"{at} Hz lies outside the sweep")
-    k = int(np.argmin(np.abs(np.log(frequency / at))))
+    k = nearest(frequency, at)
     if abs(summing[k]) == 0:
         raise LoopError("no signal on the summing nodes")
     return 20 * np.log10(abs(output[k]) / abs(summing[k]))
 
 
-def probed_loop(folder, mode):
+def summing_capacitance(frequency, summing, output, feedback, current=1.0, at=1e6):
+    """Total capacitance of one summing node (cs, cf and the parasitic), read at one frequency.
+
+    current is injected into one summing node and its negative into the other, and summing and
+    output are the differential voltages of that run. feedback is v_sum / v_out of a run that
+    injects nothing into the summing nodes. With y_ss the node's own admittance and y_so its
+    admittance to the output, i = y_ss v_sum + y_so v_out and y_so = -feedback y_ss.
+    """
+    arrays = [np.asarray(x) for x in (frequency, summing, output, feedback)]
+    if len({a.shape for a in arrays}) != 1 or arrays[0].ndim != 1 or arrays[0].size < 2:
+        raise LoopError("injection and feedback runs differ in length")
+    frequency = arrays[0].real.astype(float)
+    summing, output, feedback = (a.astype(complex) for a in arrays[1:])
+    k = nearest(frequency, at)
+    if summing[k] == 0:
+        raise LoopError("no signal on the summing nodes")
+
+    admittance = current / (summing[k] / 2) / (1 - feedback[k] * output[k] / summing[k])
+    capacitance = admittance / (2j * np.pi * frequency[k])
+    if capacitance.real <= 0 or abs(capacitance.imag) > 0.05 * capacitance.real:
+        raise LoopError(f"summing node admittance is not a capacitance ({capacitance:.3g} F)")
+    return capacitance.real
+
+
+def probed_loop(folder, mode, run="ota"):
     """Loop gain of the ota bench's probe runs: mode "d" (differential) or "c" (common mode)."""
     sign = -1 if mode == "d" else 1
     runs = []
     for kind in ("v", "i"):
-        data = waveform.read(folder / f"ota_{mode}{kind}.txt",
+        data = waveform.read(folder / f"{run}_{mode}{kind}.txt",
                              ["frequency", "v(outp)", "v(outn)", "i(vprobe_p)", "i(vprobe_n)"])
         runs.append(((data["v(outp)"] + sign * data["v(outn)"]) / 2,
                      (data["i(vprobe_p)"] + sign * data["i(vprobe_n)"]) / 2))

@@ -1,7 +1,11 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from gaincal import loop
+from gaincal import loop, waveform
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def two_pole_runs(frequency, unity, second):
@@ -65,3 +69,52 @@ def test_low_frequency_gain():
     assert loop.low_frequency_gain_db(frequency, output, summing, at=1e4) == pytest.approx(55.56, abs=0.01)
     with pytest.raises(loop.LoopError):
         loop.low_frequency_gain_db(frequency, output, summing, at=1e10)
+
+
+def injection_runs(frequency, total, feedback, sign=1):
+    """Injection and feedback runs of a summing node with a lossy unit capacitor and a two-pole ota."""
+    s = 2j * np.pi * frequency
+    loss = 1 / (1 + s * 70e-12)
+    own = s * total * loss + 1e-9
+    to_output = -s * feedback * loss
+    gain = 700 / ((1 + s / (2 * np.pi * 400e3)) * (1 + s / (2 * np.pi * 600e6)))
+    side = 1 / (own - gain * to_output)
+    return 2 * side, sign * -2 * gain * side, -to_output / own
+
+
+def test_summing_capacitance_of_a_known_node():
+    frequency = np.logspace(3, 10, 281)
+    summing, output, feedback = injection_runs(frequency, 350e-15, 100e-15)
+    total = loop.summing_capacitance(frequency, summing, output, feedback)
+    assert total == pytest.approx(350e-15, rel=2e-3)
+
+
+def test_summing_capacitance_follows_the_node():
+    frequency = np.logspace(3, 10, 281)
+    small = loop.summing_capacitance(frequency, *injection_runs(frequency, 300e-15, 100e-15))
+    large = loop.summing_capacitance(frequency, *injection_runs(frequency, 400e-15, 100e-15))
+    assert small == pytest.approx(300e-15, rel=2e-3)
+    assert large == pytest.approx(400e-15, rel=2e-3)
+
+
+def test_summing_capacitance_with_swapped_output_fails():
+    frequency = np.logspace(3, 10, 281)
+    summing, output, feedback = injection_runs(frequency, 350e-15, 100e-15, sign=-1)
+    with pytest.raises(loop.LoopError):
+        loop.summing_capacitance(frequency, summing, output, feedback)
+
+
+def test_summing_capacitance_of_bad_runs_fails():
+    frequency = np.logspace(3, 10, 281)
+    summing, output, feedback = injection_runs(frequency, 350e-15, 100e-15)
+    with pytest.raises(loop.LoopError):
+        loop.summing_capacitance(frequency, summing, output, feedback[:-1])
+    with pytest.raises(loop.LoopError):
+        loop.summing_capacitance(frequency, np.zeros_like(summing), output, feedback)
+    with pytest.raises(loop.LoopError):
+        loop.summing_capacitance(frequency[:100], summing[:100], output[:100], feedback[:100], at=1e6)
+
+
+def test_garbled_injection_run_fails():
+    with pytest.raises(waveform.WaveformError):
+        waveform.read(CASES / "ota_sum_garbled.txt", ["frequency", "v(outp)", "v(outn)", "v(xdut.sump)"])
