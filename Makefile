@@ -1,12 +1,12 @@
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml signoff/scratch-%.toml,$(wildcard signoff/*.toml))
 ENGINE_RTL := rtl/gaincal_engine.sv rtl/gaincal_coefficients.sv rtl/gaincal_correction.sv
 ESTIMATOR_RTL := rtl/gaincal_estimator.sv rtl/gaincal_divider.sv
 IVERILOG := iverilog -g2012 -Wall
 
-.PHONY: all netlist rtl lint-rtl test signoff check tt review-flash review-force clean
+.PHONY: all netlist rtl lint-rtl test signoff check tt review-flash review-force comp-corners crossings clean
 
 all: netlist rtl
 
@@ -54,6 +54,27 @@ review-flash: all
 
 review-force: all
 	signoff sim signoff/gaincal.toml review_force --corner ss_hot
+
+SIM_JOBS ?= 3
+
+# outside CI: the comparator's mismatch run at every corner, written to doc/comp_corners.rst
+comp-corners: all
+	signoff sim signoff/gaincal.toml comp --corner tt,ss_cold,ss_hot,ff_hot -j $(SIM_JOBS) --out build/comp-corners
+	python3 benches/comp_corners.py build/comp-corners doc/comp_corners.rst
+
+# outside CI: each block's shortest bench at the crossings of the specification's ranges, on a
+# scratch configuration that adds the crossing corners to the project's own
+CROSSING_BENCHES := ota settle startup comp review_flash review_force chain
+
+crossings: all
+	@mkdir -p build/crossings
+	{ echo 'include = "signoff/gaincal.toml"'; cat benches/crossings.toml; } > signoff/scratch-crossings.toml
+	@corners=$$(sed -n 's/^name = "\(.*\)"/\1/p' benches/crossings.toml | paste -sd, -); status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+		signoff sim signoff/scratch-crossings.toml $$bench --corner $$corners --samples 0 -j $(SIM_JOBS) \
+			--out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || status=1; \
+		cat build/crossings/$$bench.log; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -1,5 +1,7 @@
 """Comparator threshold from a clocked ramp."""
 
+from pathlib import Path
+
 import numpy as np
 
 
@@ -121,3 +123,35 @@ def decision_delays(time, clock, output, level=None):
         if len(inside):
             delays.append(inside[0] - start)
     return np.array(delays)
+
+
+def window_margin(offsets, low, high):
+    """Sample nearest to either end of a window, and its distance inside it (negative outside)."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 1 or offsets.size == 0 or not np.all(np.isfinite(offsets)):
+        raise OffsetError("no offsets, or an unreadable one")
+    if not low < high:
+        raise OffsetError("window is empty")
+    margins = np.minimum(offsets - low, high - offsets)
+    worst = int(np.argmin(margins))
+    return offsets[worst], margins[worst]
+
+
+def printed_figure(path, name):
+    """Value of one "name = number" line that a post script printed."""
+    path = Path(path)
+    if not path.is_file():
+        raise OffsetError(f"{path}: no such log")
+    values = []
+    for line in path.read_text().splitlines():
+        key, equals, value = line.partition("=")
+        if equals and key.strip() == name:
+            try:
+                values.append(float(value))
+            except ValueError:
+                raise OffsetError(f"{path}: unreadable {name} ({value.strip()})") from None
+    if len(values) != 1:
+        raise OffsetError(f"{path}: {len(values)} values of {name}")
+    if not np.isfinite(values[0]):
+        raise OffsetError(f"{path}: {name} is not finite")
+    return values[0]

@@ -171,3 +171,62 @@ def test_output_that_toggles_twice_in_a_cycle_fails():
     glitch = ((time % PERIOD) > 0.6 * PERIOD) & ((time % PERIOD) < 0.7 * PERIOD)
     with pytest.raises(offset.OffsetError):
         offset.decision_delays(time, clock_wave(time), np.where(glitch, VDD, 0.0))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_window_margin_picks_the_nearer_end(order):
+    # -60 is 7 mV inside the low end and 55 is 3 mV inside the high end
+    offsets = np.array([-60.0, 10.0, 55.0, -20.0])[::order]
+    assert offset.window_margin(offsets, -67, 58) == (55.0, 3.0)
+    assert offset.window_margin(-offsets, -67, 58) == (60.0, -2.0)
+
+
+def test_window_margin_of_bad_input_fails():
+    with pytest.raises(offset.OffsetError):
+        offset.window_margin([], -67, 58)
+    with pytest.raises(offset.OffsetError):
+        offset.window_margin([1.0, np.nan], -67, 58)
+    with pytest.raises(offset.OffsetError):
+        offset.window_margin([1.0], 58, -67)
+
+
+@pytest.mark.parametrize("name", ["comp_post_garbled.log", "comp_post_no_offset.log", "absent.log"])
+def test_bad_post_logs_fail(name):
+    with pytest.raises(offset.OffsetError):
+        offset.printed_figure(CASES / name, "offset_mv")
+
+
+def comp_corner_run(folder, skip=None):
+    rng = np.random.default_rng(3)
+    for index, corner in enumerate(("tt", "ss_cold", "ss_hot", "ff_hot")):
+        values = rng.normal(0.0, 5.0 + index, 30)
+        values[7] = 40.0 + index
+        for n, value in enumerate(values, start=1):
+            if (corner, n) == skip:
+                continue
+            sample = folder / "spec/comp" / f"{corner}_sample_{n}"
+            sample.mkdir(parents=True)
+            (sample / "post.log").write_text(f"offset_mv = {value:.3f}\nhysteresis_mv = 0.1\n")
+
+
+def test_comp_corner_page(tmp_path):
+    comp_corner_run(tmp_path)
+    target = tmp_path / "page.rst"
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "comp_corners.py"), str(tmp_path), str(target)],
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 0, result.stderr
+    text = target.read_text()
+    # ff_hot's worst sample is 43 mV, 15 mV inside +58
+    rows = text.split("   * - ")[2:]
+    assert [row.split()[0] for row in rows] == ["tt", "ss_cold", "ss_hot", "ff_hot"]
+    ff_hot = [float(word) for word in rows[3].split()[2::2]]
+    assert ff_hot[3] == pytest.approx(43.0)
+    assert ff_hot[4] == pytest.approx(15.0)
+
+
+def test_comp_corner_page_with_a_missing_sample_fails(tmp_path):
+    comp_corner_run(tmp_path, skip=("ss_hot", 12))
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "comp_corners.py"), str(tmp_path),
+                             str(tmp_path / "page.rst")], capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode != 0
+    assert not (tmp_path / "page.rst").exists()
