@@ -66,12 +66,15 @@ iprobe_n 0 outn dc 0 ac 0
 xload outp outn loadap loadan loadap loadan vrefp vrefn vcm vcalh vcall vcmi vbp vbpc vbnc vbnt
 + amplify amplify_b amplify amplify_b amplify_b amplify normal normal_b calibrate calibrate_b
 + low high low high low high amplify_b amplify vdd vss mdac_core
+
+* operating point of the next stage's summing nodes while it amplifies
 rload_sump xload.sump vcmi 1g
 rload_sumn xload.sumn vcmi 1g
 
 xwire outp outn vss interstage_wire
 
-* comparators of the next stage, held in reset in every run, which is their lightest load
+* comparators of the next stage, held in reset in every run; reset gave a smaller sampling-phase
+* margin than a latch balanced at the operating point
 xhi outp outn t75p t75n low hi hi_b vdd vss comparator
 xlo outp outn t75n t75p low lo lo_b vdd vss comparator
 
