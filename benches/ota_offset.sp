@@ -29,13 +29,13 @@ rinn in_ideal inn 50
 xdut inp inn outp outn outp outn vrefp vrefn vcm vcalh vcall vcmi vbp vbpc vbnc vbnt
 + low high low high high low low high low high low high low high low high high low vdd vss mdac_core
 
-* equal resistors from each output and from vcmi close a dc loop of gain 2, so the
-* summing-node difference is the offset within 2/A, and the summing nodes sit halfway between
-* the output common mode and vcmi
+* equal resistors from each output and from vcmi close a dc loop of gain 2 that holds the
+* summing nodes halfway between the output common mode and vcmi
 rfeedback_p outp xdut.sump 1g
 rfeedback_n outn xdut.sumn 1g
-rsump xdut.sump vcmi 1g
+rsump xdut.sump probe_p 1g
 rsumn xdut.sumn vcmi 1g
+vprobe probe_p vcmi dc 0 ac 0
 
 * next stage sampling the residue
 xload outp outn loadap loadan loadap loadan vrefp vrefn vcm vcalh vcall vcmi vbp vbpc vbnc vbnt
@@ -49,15 +49,28 @@ xlo outp outn t75n t75p low lo lo_b vdd vss comparator
 .control
 save v(outp) v(outn) v(xdut.sump) v(xdut.sumn) v(vcmi)
 op
-let offset = (v(xdut.sump) - v(xdut.sumn)) * 1e3
-let output = (v(outp) - v(outn)) * 1e3
+let summing = v(xdut.sump) - v(xdut.sumn)
+let output = v(outp) - v(outn)
 let vsum = (v(xdut.sump) + v(xdut.sumn)) / 2
 let vout = (v(outp) + v(outn)) / 2
-echo "offset_mv = $&offset"
-echo "output_offset_mv = $&output"
 echo "vsum_v = $&vsum"
 echo "vcmi_v = $&v(vcmi)"
 echo "vout_cm_v = $&vout"
+set summing = $&summing
+set output = $&output
+
+* the loop leaves the outputs 2/A off balance, so the offset takes the dc gain from a
+* small-signal run at 10 mHz, where the 1 gohm resistors still outweigh every capacitor
+alter @vprobe[acmag] = 1
+ac lin 1 10m 10m
+let gain = -real((v(outp) - v(outn)) / (v(xdut.sump) - v(xdut.sumn)))
+echo "ota_dc_gain = $&gain"
+if gain > 10
+  let offset = ($summing + $output / gain) * 1e3
+  let output_offset = $output * 1e3
+  echo "offset_mv = $&offset"
+  echo "output_offset_mv = $&output_offset"
+end
 .endc
 
 .end
