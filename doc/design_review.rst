@@ -95,14 +95,15 @@ it is still open.
        measured at another operating point.
      - minor
      - No change to the circuit at the time; the transistor coefficients come
-       from normal sampling with forced decisions. Finding 12 later changed
+       from normal sampling with forced decisions. Case S2 later changed
        calibration sampling.
      - The stage bench prints the summing-node common mode in both modes.
 
-Later findings
---------------
+Second reading of the plan
+--------------------------
 
 A second reading of the plan, again without simulation, gave two more cases.
+They are numbered apart from the other findings.
 
 .. list-table::
    :header-rows: 1
@@ -113,17 +114,16 @@ A second reading of the plan, again without simulation, gave two more cases.
      - Severity
      - Fix
      - Covered by
-   * - 11
+   * - S1
      - While stage 6 is calibrated with the input at zero, a 2 mV OTA offset in
        stage 1 grows by 2.4^4 through stages 2 to 5, so stage 6 samples about
        0.4 Vref. Its d = 0 residue clips the flash and its DAC step reads about
        2.0 steps instead of 2.8. The model rows vary only capacitor mismatch.
      - serious
-     - Open. The calibration sequencer, which is not built yet, must force the
-       earlier stages to d = 0 with Cs sampling VCM on both sides, and the
-       model's calibration runs must include seeded OTA offsets.
-     - Listed in signoff/pending until the sequencer and the model exist.
-   * - 12
+     - The pass state of finding 11 below. The sequencer and the model's
+       seeded OTA offsets are not built yet.
+     - Finding 11.
+   * - S2
      - With Cs sampling VCM on one side and a reference on the other, the
        calibration input carries 125 mV of common mode, which moves the
        outputs above their headroom at ss_cold.
