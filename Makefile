@@ -5,10 +5,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 ENGINE_RTL := rtl/gaincal_engine.sv rtl/gaincal_coefficients.sv rtl/gaincal_correction.sv
 ESTIMATOR_RTL := rtl/gaincal_estimator.sv rtl/gaincal_divider.sv
 IVERILOG := iverilog -g2012 -Wall
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist rtl lint-rtl test signoff check tt review-flash review-force clean
+.PHONY: all netlist rtl layout lint-rtl test signoff check tt review-flash review-force clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 netlist: $(NETLISTS)
 
@@ -30,6 +31,14 @@ build/rtl/gaincal_cosim.vvp: rtl/gaincal_cosim.sv $(ENGINE_RTL)
 build/rtl/estimator_bench.vvp: benches/estimator_tb.sv $(ESTIMATOR_RTL)
 	@mkdir -p build/rtl
 	$(IVERILOG) -Wno-timescale -s estimator_tb -o $@ $^
+
+layout: build/gds/mdac_core.gds
+
+# magic exits 0 after a script error, so the old file goes first and its absence is the failure
+build/gds/mdac_core.gds: layout/mdac_core.tcl
+	@rm -f $@
+	$(MAGIC) layout/mdac_core.tcl </dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
 lint-rtl:
 	yosys -q -p "read_slang $(ENGINE_RTL) --top gaincal_engine; synth -top gaincal_engine"

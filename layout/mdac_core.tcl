@@ -1,0 +1,443 @@
+# sizes, as in xschem/draw_core.py: total W, L and fingers of one unit
+set units 4
+set input {8 0.4 4}
+set ncasc {18 2.2 2}
+set pcasc {10 0.35 2}
+set load {15 1 2}
+set tail {3 0.5 1}
+set tailcasc {20 0.5 4}
+set switch_n {6 0.15 2}
+set switch_p {12 0.35 2}
+set reference_n {4 0.15 1}
+set reference_p {8 0.35 1}
+set top_n {16 0.15 4}
+set top_p {32 0.35 8}
+set flip_n {3 0.15 1}
+set flip_p {6 0.35 1}
+set mim {3 3}
+
+# pitches
+set track_pitch 0.75
+set trunk_pitch 1.0
+set device_gap 2.6
+set unit_x 9.2
+set unit_y 5.2
+
+proc um {value} {
+    return [format %.3fum [expr {round($value * 200) / 200.0}]]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+# contact with its two metals; dx, dy are the metal half sizes
+proc contact {type x y} {
+    set cut [dict get {mcon 0.085 via1 0.13 via2 0.14 via3 0.16} $type]
+    set pads [dict get {
+        mcon {locali 0.085 0.085 metal1 0.145 0.145}
+        via1 {metal1 0.13 0.16 metal2 0.13 0.16}
+        via2 {metal2 0.14 0.185 metal3 0.165 0.165}
+        via3 {metal3 0.19 0.19 metal4 0.19 0.19}
+    } $type]
+    foreach {layer dx dy} $pads {
+        rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    }
+    rect $type [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
+}
+
+# one kit device per cell, drawn without a guard ring
+proc device_cell {model w l nf} {
+    set cell [string map {. p} "mdac_core_${model}_w${w}_l${l}_f${nf}"]
+    if {[lsearch [cellname list allcells] $cell] < 0} {
+        cellname create $cell
+        load $cell -silent
+        box values 0 0 0 0
+        set parameters [sky130::sky130_fd_pr__${model}_defaults]
+        dict set parameters w $w
+        dict set parameters l $l
+        dict set parameters nf $nf
+        dict set parameters guard 0
+        sky130::sky130_fd_pr__${model}_draw $parameters
+        load mdac_core -silent
+    }
+    return $cell
+}
+
+# a device of count units: {model w l stripes gates}, one net a stripe and a finger
+proc fingers {model size count} {
+    lassign $size total l nf
+    return [list $model [expr {$total / double($nf)}] $l [expr {$nf * $count}]]
+}
+
+proc plain {model size source gate drain {count 1}} {
+    lassign [fingers $model $size $count] model w l nf
+    set stripes [list $source]
+    set gates {}
+    for {set finger 0} {$finger < $nf} {incr finger} {
+        lappend stripes [expr {$finger % 2 ? $source : $drain}]
+        lappend gates $gate
+    }
+    return [list $model $w $l $stripes $gates]
+}
+
+proc pitch {l nf} {
+    if {$l < 0.2 && $nf > 1} {
+        return 0.48
+    }
+    return [expr {$l + 0.29}]
+}
+
+# taps: channel net x y, an m2 strap from y to the net's track in that channel
+set taps {}
+proc tap {channel net x y} {
+    global taps
+    lappend taps [list $channel $net $x $y]
+}
+
+# a row of devices centred on y, with its channel above; returns the row's top and right edge
+proc row {channel y x body devices} {
+    global device_gap
+    set height 0
+    foreach entry $devices {
+        set height [expr {max($height, [lindex $entry 1] / 2.0)}]
+    }
+    set start $x
+    foreach entry $devices {
+        lassign $entry model w l stripes gates
+        set nf [llength $gates]
+        set p [pitch $l $nf]
+        set half [expr {$nf * $p / 2.0 + 0.145}]
+        set cx [expr {$x + $device_gap / 2.0 + $half}]
+        box [um $cx] [um $y] [um $cx] [um $y]
+        getcell [device_cell $model $w $l $nf] child 0 0 parent [um $cx] [um $y]
+
+        # source and drain stripes
+        set top [expr {$y + $w / 2.0}]
+        for {set index 0} {$index <= $nf} {incr index} {
+            set sx [expr {$cx + ($index - $nf / 2.0) * $p}]
+            contact via1 $sx [expr {$top - 0.16}]
+            tap $channel [lindex $stripes $index] $sx [expr {$top - 0.16}]
+        }
+
+        # gates: the first net on top pads, the second on bottom pads
+        set nets {}
+        foreach gate $gates {
+            if {$gate ne "=" && [lsearch $nets $gate] < 0} {
+                lappend nets $gate
+            }
+        }
+        set used {top {} bottom {}}
+        for {set index 0} {$index < $nf} {incr index} {
+            set gate [lindex $gates $index]
+            set gx [expr {$cx + ($index + 0.5 - $nf / 2.0) * $p}]
+            if {$gate eq "="} {
+                # dummy finger, gate tied to its outer stripe
+                set sx [expr {$cx + ($index == 0 ? -$nf / 2.0 : $nf / 2.0) * $p}]
+                rect metal1 [expr {$sx - 0.115}] $top [expr {$sx + 0.115}] [expr {$top + 0.39}]
+                rect metal1 $sx [expr {$top + 0.16}] [expr {$gx + ($gx > $sx ? 0.145 : -0.145)}] [expr {$top + 0.39}]
+                rect metal1 [expr {$gx - 0.145}] [expr {$y - $w / 2.0 - 0.16}] [expr {$gx + 0.145}] [expr {$y - $w / 2.0 - 0.46}]
+                continue
+            }
+            if {[llength $nets] > 1} {
+                set side [expr {$gate eq [lindex $nets 0] ? "top" : "bottom"}]
+            } elseif {$l < 0.2 && $nf > 1} {
+                set side [expr {$index % 2 ? "top" : "bottom"}]
+            } else {
+                set side both
+            }
+            foreach pad {top bottom} sign {1 -1} {
+                if {$side eq $pad || $side eq "both"} {
+                    dict lappend used $pad $gx
+                } elseif {$l > 0.2} {
+                    # a pad left unused needs more metal for the minimum area
+                    rect metal1 [expr {$gx - 0.145}] [expr {$y + $sign * ($w / 2.0 + 0.16)}] \
+                        [expr {$gx + 0.145}] [expr {$y + $sign * ($w / 2.0 + 0.46)}]
+                }
+            }
+        }
+        foreach side {top bottom} sign {1 -1} strap {1 -1} net $nets {
+            set xs [dict get $used $side]
+            if {![llength $xs]} {
+                continue
+            }
+            if {$net eq ""} {
+                set net [lindex $nets 0]
+            }
+            set pad [expr {$y + $sign * ($w / 2.0 + 0.3)}]
+            set bar [expr {$y + $sign * ($w / 2.0 + 0.75)}]
+            foreach gx $xs {
+                rect metal1 [expr {$gx - 0.115}] $pad [expr {$gx + 0.115}] $bar
+            }
+            set end [expr {$cx + $strap * ($half + 0.55)}]
+            rect metal1 [expr {min([tcl::mathfunc::min {*}$xs], $end) - 0.115}] [expr {$bar - 0.15}] \
+                [expr {max([tcl::mathfunc::max {*}$xs], $end) + 0.115}] [expr {$bar + 0.15}]
+            contact via1 $end $bar
+            tap $channel $net $end $bar
+        }
+        set x [expr {$cx + $half + $device_gap / 2.0}]
+    }
+
+    # body tap strip under the row
+    set ty [expr {$y - $height - 1.6}]
+    set left [expr {$start - 0.6}]
+    if {$body eq "vss"} {
+        rect psubdiff $left [expr {$ty - 0.25}] $x [expr {$ty + 0.25}]
+        rect psubdiffcont [expr {$left + 0.2}] [expr {$ty - 0.085}] [expr {$x - 0.2}] [expr {$ty + 0.085}]
+    } else {
+        rect nsubdiff $left [expr {$ty - 0.25}] $x [expr {$ty + 0.25}]
+        rect nsubdiffcont [expr {$left + 0.2}] [expr {$ty - 0.085}] [expr {$x - 0.2}] [expr {$ty + 0.085}]
+        rect nwell [expr {$left - 0.6}] [expr {$ty - 0.8}] [expr {$x + 0.6}] [expr {$y + $height + 1.2}]
+    }
+    rect locali $left [expr {$ty - 0.085}] $x [expr {$ty + 0.085}]
+    rect mcon [expr {$left + 0.3}] [expr {$ty - 0.085}] [expr {$x - 0.3}] [expr {$ty + 0.085}]
+    rect metal1 $left [expr {$ty - 0.2}] $x [expr {$ty + 0.2}]
+    contact via1 [expr {$start - 0.2}] $ty
+    tap $channel $body [expr {$start - 0.2}] $ty
+    return [list [expr {$y + $height + 1.6}] $x]
+}
+
+# input pair: tail stripes between drains in abba order, a dummy finger at each end
+proc input_pair {size count} {
+    lassign [fingers nfet_01v8_lvt $size $count] model w l nf
+    set stripes {tail tail}
+    set gates {=}
+    for {set index 0} {$index < $nf} {incr index} {
+        set drain [expr {($index + 1) / 2 % 2 ? "yn" : "yp"}]
+        set gate [expr {$drain eq "yp" ? "sumn" : "sump"}]
+        lappend stripes $drain tail
+        lappend gates $gate $gate
+    }
+    lappend stripes tail
+    lappend gates =
+    return [list $model $w $l $stripes $gates]
+}
+
+# loads: one drain a unit, xp and xn in abba order
+proc loads {size count} {
+    lassign [fingers pfet_01v8_lvt $size $count] model w l nf
+    set stripes {vdd}
+    set gates {}
+    for {set index 0} {$index < $nf} {incr index 2} {
+        lappend stripes [expr {($index / 2 + 1) / 2 % 2 ? "xn" : "xp"}] vdd
+        lappend gates vbp vbp
+    }
+    return [list $model $w $l $stripes $gates]
+}
+
+# triode cmfb devices, gates outp and outn in abba order
+proc triode {size count} {
+    lassign [fingers nfet_01v8_lvt $size $count] model w l nf
+    set stripes {cmfb}
+    set gates {}
+    for {set index 0} {$index < 2 * $nf} {incr index} {
+        lappend stripes [expr {$index % 2 ? "cmfb" : "vss"}]
+        lappend gates [expr {($index + 1) / 2 % 2 ? "outn" : "outp"}]
+    }
+    return [list $model $w $l $stripes $gates]
+}
+
+proc switches {model side} {
+    global switch_n switch_p reference_n reference_p top_n top_p flip_n flip_p
+    lassign $side s vin out high low up_b down
+    if {$model eq "n"} {
+        set m nfet_01v8_lvt
+        return [list \
+            [plain $m $switch_n $vin smp cfb$s] \
+            [plain $m $switch_n $vin smpi csb$s] \
+            [plain $m $top_n sum$s top vcmi] \
+            [plain $m $flip_n cfb$s amp $out] \
+            [plain $m $switch_n csb$s scp $high] \
+            [plain $m $switch_n csb$s scn $low] \
+            [plain $m $reference_n csb$s $down vrefn] \
+            [plain $m $reference_n csb$s dz vcm]]
+    }
+    set m pfet_01v8_lvt
+    return [list \
+        [plain $m $switch_p cfb$s smp_b $vin] \
+        [plain $m $switch_p csb$s smpi_b $vin] \
+        [plain $m $top_p vcmi top_b sum$s] \
+        [plain $m $flip_p $out amp_b cfb$s] \
+        [plain $m $switch_p $high scp_b csb$s] \
+        [plain $m $switch_p $low scn_b csb$s] \
+        [plain $m $reference_p csb$s $up_b vrefp] \
+        [plain $m $reference_p vcm dz_b csb$s]]
+}
+
+cellname create mdac_core
+load mdac_core -silent
+
+# rows from the bottom: ota nfets, ota pfets, switches
+set sides {{p inp outp vcalh vcall dp_b dn} {n inn outn vcall vcalh dn_b dp}}
+set rows [list \
+    ota_tail vss [list [plain nfet_01v8_lvt $tailcasc cmfb vbnt tail [expr {2 * $units}]] \
+        [input_pair $input $units] [triode $tail $units]] \
+    ota_cascode vss [list [plain nfet_01v8_lvt $ncasc yp vbnc oan $units] \
+        [plain nfet_01v8_lvt $ncasc yn vbnc oap $units]] \
+    ota_load vdd [list [plain pfet_01v8_lvt $pcasc xp vbpc oan $units] [loads $load [expr {2 * $units}]] \
+        [plain pfet_01v8_lvt $pcasc xn vbpc oap $units]] \
+    switch_n vss [concat [switches n [lindex $sides 0]] [list [plain nfet_01v8_lvt $switch_n outp smp outn]] \
+        [switches n [lindex $sides 1]]] \
+    switch_p vdd [concat [switches p [lindex $sides 0]] [list [plain pfet_01v8_lvt $switch_p outn smp_b outp]] \
+        [switches p [lindex $sides 1]]]]
+
+set y 0
+set right 0
+set channels {}
+foreach {channel body devices} $rows {
+    set height 0
+    foreach entry $devices {
+        set height [expr {max($height, [lindex $entry 1] / 2.0)}]
+    }
+    set y [expr {$y + $height + 2.8}]
+    lassign [row $channel $y 0 $body $devices] base edge
+    set right [expr {max($right, $edge)}]
+    set nets {}
+    foreach item $taps {
+        if {[lindex $item 0] eq $channel && [lsearch $nets [lindex $item 1]] < 0} {
+            lappend nets [lindex $item 1]
+        }
+    }
+    dict set channels $channel [list $base $nets]
+    set y [expr {$base + ([llength $nets] + 1) * $track_pitch}]
+}
+
+# capacitor array: a = cs p, b = cf p, c = cs n, d = cf n, each centroid on the middle
+# unit; the middle unit and the outer ring are dummies
+set pattern {
+    .......
+    .dabac.
+    .bcbcd.
+    .ca.da.
+    .dacac.
+    .cabdb.
+    .......
+}
+set plates {a {sump csbp} b {sump cfbp} c {sumn csbn} d {sumn cfbn} . {vss vss}}
+set bottoms {csbp cfbp csbn cfbn vss}
+set bus_base [expr {$y + 0.5}]
+dict set channels bus [list $bus_base $bottoms]
+set array_x 4.0
+set array_y [expr {$bus_base + ([llength $bottoms] + 1) * $track_pitch + 2.5}]
+set capacitor [device_cell cap_mim_m3_1 [lindex $mim 0] [lindex $mim 1] 1]
+set lines [lreverse [split [string trim $pattern] "\n"]]
+for {set row_index 0} {$row_index < [llength $lines]} {incr row_index} {
+    set text [string trim [lindex $lines $row_index]]
+    for {set column 0} {$column < [string length $text]} {incr column} {
+        lassign [dict get $plates [string index $text $column]] top bottom
+        set ux [expr {$array_x + $column * $unit_x}]
+        set uy [expr {$array_y + $row_index * $unit_y}]
+        box [um $ux] [um $uy] [um $ux] [um $uy]
+        getcell $capacitor child 0 0 parent [um $ux] [um $uy]
+
+        # bottom plate to its line in the gap on the right
+        set lx [expr {$ux + 2.88 + [lsearch $bottoms $bottom] * 0.6}]
+        rect metal3 [expr {$ux + 2.3}] [expr {$uy - 0.2}] $lx [expr {$uy + 0.2}]
+        contact via2 $lx $uy
+        tap bus $bottom $lx $uy
+
+        # top plate up to a sump track or down to a sumn track; dummies shorted
+        if {$top eq "sump"} {
+            rect metal4 [expr {$ux - 0.93}] [expr {$uy + 1.0}] [expr {$ux - 0.53}] [expr {$uy + 2.35}]
+        } elseif {$top eq "sumn"} {
+            rect metal4 [expr {$ux - 0.93}] [expr {$uy - 1.0}] [expr {$ux - 0.53}] [expr {$uy - 2.45}]
+        } else {
+            rect metal4 [expr {$ux + 0.4}] [expr {$uy - 0.2}] [expr {$ux + 2.0}] [expr {$uy + 0.2}]
+        }
+    }
+}
+set array_right [expr {$array_x + 6 * $unit_x + 6.0}]
+set right [expr {max($right, $array_right)}]
+
+# trunks: sumn on the left, sump first on the right, then every net in more than one channel
+set where {}
+foreach item $taps {
+    lassign $item channel net
+    dict lappend where $net $channel
+}
+set trunks {sump}
+foreach net [lsort [dict keys $where]] {
+    if {$net ni {sump sumn} && [llength [lsort -unique [dict get $where $net]]] > 1} {
+        lappend trunks $net
+    }
+}
+set trunk_x [dict create sumn -2.0]
+foreach net $trunks {
+    dict set trunk_x $net [expr {$right + 1.0 + [lsearch $trunks $net] * $trunk_pitch}]
+}
+
+# the summing-node tracks of the array run to their trunks
+set span [dict create]
+for {set gap 0} {$gap < 6} {incr gap} {
+    set gy [expr {$array_y + $gap * $unit_y}]
+    if {$gap > 0} {
+        rect metal4 [expr {$array_x - 2.5}] [expr {$gy + 1.95}] [expr {[dict get $trunk_x sump] + 0.2}] [expr {$gy + 2.35}]
+        dict lappend span sump [expr {$gy + 2.15}]
+    }
+    if {$gap < 5} {
+        rect metal4 [expr {[dict get $trunk_x sumn] - 0.2}] [expr {$gy + 2.75}] [expr {$array_x + 6 * $unit_x}] [expr {$gy + 3.15}]
+        dict lappend span sumn [expr {$gy + 2.95}]
+    }
+}
+
+# straps, tracks and their vias onto the trunks
+set track_y [dict create]
+dict for {channel info} $channels {
+    lassign $info base nets
+    foreach net $nets {
+        dict set track_y $channel $net [expr {$base + 0.4 + [lsearch $nets $net] * $track_pitch}]
+    }
+}
+set extent [dict create]
+foreach item $taps {
+    lassign $item channel net x y
+    set ty [dict get $track_y $channel $net]
+    rect metal2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $ty
+    contact via2 $x $ty
+    dict lappend extent "$channel $net" $x
+}
+dict for {key xs} $extent {
+    lassign $key channel net
+    set ty [dict get $track_y $channel $net]
+    if {[dict exists $trunk_x $net]} {
+        lappend xs [dict get $trunk_x $net]
+        contact via3 [dict get $trunk_x $net] $ty
+        dict lappend span $net $ty
+    }
+    rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$ty - 0.175}] \
+        [expr {max([tcl::mathfunc::max {*}$xs] + 0.2, [tcl::mathfunc::min {*}$xs] + 0.6)}] [expr {$ty + 0.175}]
+}
+dict for {net x} $trunk_x {
+    set ys [dict get $span $net]
+    rect metal4 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+}
+
+# labels: every port, and the summing nodes that benches probe
+set ports {inp inn oap oan outp outn vrefp vrefn vcm vcalh vcall vcmi vbp vbpc vbnc vbnt smp smp_b top top_b
+    amp amp_b smpi smpi_b scp scp_b scn scn_b dp dp_b dn dn_b dz dz_b vdd vss sump sumn}
+foreach net $ports {
+    if {[dict exists $trunk_x $net]} {
+        set x [dict get $trunk_x $net]
+        set ly [tcl::mathfunc::min {*}[dict get $span $net]]
+        box [um [expr {$x - 0.2}]] [um [expr {$ly - 0.2}]] [um [expr {$x + 0.2}]] [um [expr {$ly + 0.2}]]
+        label $net c metal4
+    } else {
+        foreach key [dict keys $extent] {
+            lassign $key channel name
+            if {$name eq $net} {
+                set x [tcl::mathfunc::min {*}[dict get $extent $key]]
+                set ty [dict get $track_y $channel $net]
+                box [um [expr {$x - 0.2}]] [um [expr {$ty - 0.175}]] [um [expr {$x + 0.2}]] [um [expr {$ty + 0.175}]]
+                label $net c metal3
+                break
+            }
+        }
+    }
+}
+
+select top cell
+puts "mdac_core: [box width] x [box height]"
+file mkdir build/gds
+gds write build/gds/mdac_core.gds
+quit -noprompt
