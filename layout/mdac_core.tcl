@@ -17,10 +17,10 @@ set flip_p {6 0.35 1}
 set mim {3 3}
 
 # pitches
-set track_pitch 0.75
-set trunk_pitch 1.0
+set track_pitch 1.0
+set trunk_pitch 1.5
 set device_gap 2.6
-set unit_x 9.2
+set unit_x 9.8
 set unit_y 5.2
 
 proc um {value} {
@@ -89,16 +89,18 @@ proc pitch {l nf} {
     return [expr {$l + 0.29}]
 }
 
-# taps: channel net x y, an m2 strap from y to the net's track in that channel
+# taps: a strap from x y to the net's track in that channel, on metal2 or, from the
+# capacitor array, on metal4
 set taps {}
-proc tap {channel net x y} {
+proc tap {channel net x y {layer metal2}} {
     global taps
-    lappend taps [list $channel $net $x $y]
+    lappend taps [list $channel $net $x $y $layer]
 }
 
 # a row of devices centred on y, with its channel above; returns the row's top and right edge
 proc row {channel y x body devices} {
-    global device_gap
+    global device_gap track_pitch
+    set levels 0
     set height 0
     foreach entry $devices {
         set height [expr {max($height, [lindex $entry 1] / 2.0)}]
@@ -113,13 +115,34 @@ proc row {channel y x body devices} {
         box [um $cx] [um $y] [um $cx] [um $y]
         getcell [device_cell $model $w $l $nf] child 0 0 parent [um $cx] [um $y]
 
-        # source and drain stripes
+        # source and drain stripes: a net on several stripes is joined by a bar above the
+        # device and leaves it by one strap, which keeps its wiring short
         set top [expr {$y + $w / 2.0}]
+        set bars [dict create]
+        foreach net $stripes {
+            if {[llength [lsearch -all $stripes $net]] > 1 && ![dict exists $bars $net]} {
+                dict set bars $net {}
+            }
+        }
         for {set index 0} {$index <= $nf} {incr index} {
+            set net [lindex $stripes $index]
             set sx [expr {$cx + ($index - $nf / 2.0) * $p}]
             contact via1 $sx [expr {$top - 0.16}]
-            tap $channel [lindex $stripes $index] $sx [expr {$top - 0.16}]
+            if {![dict exists $bars $net]} {
+                tap $channel $net $sx [expr {$top - 0.16}]
+                continue
+            }
+            set by [expr {$y + $height + 1.4 + [lsearch [dict keys $bars] $net] * $track_pitch}]
+            rect metal2 [expr {$sx - 0.13}] [expr {$top - 0.16}] [expr {$sx + 0.13}] $by
+            contact via2 $sx $by
+            dict lappend bars $net $sx
         }
+        dict for {net xs} $bars {
+            set by [expr {$y + $height + 1.4 + [lsearch [dict keys $bars] $net] * $track_pitch}]
+            rect metal3 [expr {[lindex $xs 0] - 0.2}] [expr {$by - 0.175}] [expr {[lindex $xs end] + 0.2}] [expr {$by + 0.175}]
+            tap $channel $net [lindex $xs 0] $by
+        }
+        set levels [expr {max($levels, [dict size $bars])}]
 
         # gates: the first net on top pads, the second on bottom pads
         set nets {}
@@ -195,7 +218,7 @@ proc row {channel y x body devices} {
     rect metal1 $left [expr {$ty - 0.2}] $x [expr {$ty + 0.2}]
     contact via1 [expr {$start - 0.2}] $ty
     tap $channel $body [expr {$start - 0.2}] $ty
-    return [list [expr {$y + $height + 1.6}] $x]
+    return [list [expr {$y + $height + 1.2 + $levels * $track_pitch}] $x]
 }
 
 # input pair: tail stripes between drains in abba order, a dummy finger at each end
@@ -244,10 +267,10 @@ proc switches {model side} {
     if {$model eq "n"} {
         set m nfet_01v8_lvt
         return [list \
-            [plain $m $switch_n $vin smp cfb$s] \
-            [plain $m $switch_n $vin smpi csb$s] \
             [plain $m $top_n sum$s top vcmi] \
             [plain $m $flip_n cfb$s amp $out] \
+            [plain $m $switch_n $vin smp cfb$s] \
+            [plain $m $switch_n $vin smpi csb$s] \
             [plain $m $switch_n csb$s scp $high] \
             [plain $m $switch_n csb$s scn $low] \
             [plain $m $reference_n csb$s $down vrefn] \
@@ -255,10 +278,10 @@ proc switches {model side} {
     }
     set m pfet_01v8_lvt
     return [list \
-        [plain $m $switch_p cfb$s smp_b $vin] \
-        [plain $m $switch_p csb$s smpi_b $vin] \
         [plain $m $top_p vcmi top_b sum$s] \
         [plain $m $flip_p $out amp_b cfb$s] \
+        [plain $m $switch_p cfb$s smp_b $vin] \
+        [plain $m $switch_p csb$s smpi_b $vin] \
         [plain $m $switch_p $high scp_b csb$s] \
         [plain $m $switch_p $low scn_b csb$s] \
         [plain $m $reference_p csb$s $up_b vrefp] \
@@ -268,22 +291,41 @@ proc switches {model side} {
 cellname create mdac_core
 load mdac_core -silent
 
-# rows from the bottom: ota nfets, ota pfets, switches
+# rows from the bottom: ota loads, cascodes, input pair, then the switches under the array,
+# so that the summing nodes stay short; each side's switches run from the top-plate switch
+# in the middle to the bottom-plate switches at the ends, next to their trunks
 set sides {{p inp outp vcalh vcall dp_b dn} {n inn outn vcall vcalh dn_b dp}}
 set rows [list \
-    ota_tail vss [list [plain nfet_01v8_lvt $tailcasc cmfb vbnt tail [expr {2 * $units}]] \
-        [input_pair $input $units] [triode $tail $units]] \
-    ota_cascode vss [list [plain nfet_01v8_lvt $ncasc yp vbnc oan $units] \
-        [plain nfet_01v8_lvt $ncasc yn vbnc oap $units]] \
     ota_load vdd [list [plain pfet_01v8_lvt $pcasc xp vbpc oan $units] [loads $load [expr {2 * $units}]] \
         [plain pfet_01v8_lvt $pcasc xn vbpc oap $units]] \
-    switch_n vss [concat [switches n [lindex $sides 0]] [list [plain nfet_01v8_lvt $switch_n outp smp outn]] \
+    ota_cascode vss [list [plain nfet_01v8_lvt $ncasc yp vbnc oan $units] \
+        [plain nfet_01v8_lvt $ncasc yn vbnc oap $units]] \
+    ota_input vss [list [plain nfet_01v8_lvt $tailcasc cmfb vbnt tail [expr {2 * $units}]] \
+        [input_pair $input $units] [triode $tail $units]] \
+    switch_n vss [concat [lreverse [switches n [lindex $sides 0]]] [list [plain nfet_01v8_lvt $switch_n outp smp outn]] \
         [switches n [lindex $sides 1]]] \
-    switch_p vdd [concat [switches p [lindex $sides 0]] [list [plain pfet_01v8_lvt $switch_p outn smp_b outp]] \
+    switch_p vdd [concat [lreverse [switches p [lindex $sides 0]]] [list [plain pfet_01v8_lvt $switch_p outn smp_b outp]] \
         [switches p [lindex $sides 1]]]]
 
+proc row_width {devices} {
+    global device_gap
+    set width 0
+    foreach entry $devices {
+        set nf [llength [lindex $entry 4]]
+        set width [expr {$width + $nf * [pitch [lindex $entry 2] $nf] + 0.29 + $device_gap}]
+    }
+    return $width
+}
+
+set width 0
+foreach {channel body devices} $rows {
+    set width [expr {max($width, [row_width $devices])}]
+}
+
+# the summing nodes take the tracks nearest the row, split by the body line and a free track,
+# then the nets that load the ota come before clocks and static lines
+set sensitive {csbp cfbp csbn cfbn outp outn inp inn oap oan tail cmfb yp yn xp xn}
 set y 0
-set right 0
 set channels {}
 foreach {channel body devices} $rows {
     set height 0
@@ -291,16 +333,29 @@ foreach {channel body devices} $rows {
         set height [expr {max($height, [lindex $entry 1] / 2.0)}]
     }
     set y [expr {$y + $height + 2.8}]
-    lassign [row $channel $y 0 $body $devices] base edge
-    set right [expr {max($right, $edge)}]
+    set base [lindex [row $channel $y [expr {($width - [row_width $devices]) / 2.0}] $body $devices] 0]
     set nets {}
     foreach item $taps {
         if {[lindex $item 0] eq $channel && [lsearch $nets [lindex $item 1]] < 0} {
             lappend nets [lindex $item 1]
         }
     }
-    dict set channels $channel [list $base $nets]
-    set y [expr {$base + ([llength $nets] + 1) * $track_pitch}]
+    set order {}
+    foreach net {sump sumn} {
+        if {$net in $nets} {
+            lappend order $net $body
+        }
+    }
+    if {[llength $order]} {
+        set order [linsert [lrange $order 0 end-1] end {}]
+    }
+    foreach net [concat $sensitive $nets] {
+        if {$net in $nets && $net ni $order} {
+            lappend order $net
+        }
+    }
+    dict set channels $channel [list $base $order]
+    set y [expr {$base + ([llength $order] + 1) * $track_pitch}]
 }
 
 # capacitor array: a = cs p, b = cf p, c = cs n, d = cf n, each centroid on the middle
@@ -316,11 +371,20 @@ set pattern {
 }
 set plates {a {sump csbp} b {sump cfbp} c {sumn csbn} d {sumn cfbn} . {vss vss}}
 set bottoms {csbp cfbp csbn cfbn vss}
-set bus_base [expr {$y + 0.5}]
-dict set channels bus [list $bus_base $bottoms]
-set array_x 4.0
-set array_y [expr {$bus_base + ([llength $bottoms] + 1) * $track_pitch + 2.5}]
+set array_x [expr {$width / 2.0 - 3 * $unit_x - 1.0}]
+set array_y [expr {$y + 6.0}]
+set drop [expr {$array_y - $unit_y / 2.0}]
+lassign [dict get $channels switch_p] base nets
+foreach net $bottoms {
+    if {$net ni $nets} {
+        lappend nets $net
+    }
+}
+dict set channels switch_p [list $base $nets]
 set capacitor [device_cell cap_mim_m3_1 [lindex $mim 0] [lindex $mim 1] 1]
+
+# the gaps between unit rows alternate between sumn and sump tracks
+set reach [dict create]
 set lines [lreverse [split [string trim $pattern] "\n"]]
 for {set row_index 0} {$row_index < [llength $lines]} {incr row_index} {
     set text [string trim [lindex $lines $row_index]]
@@ -332,69 +396,82 @@ for {set row_index 0} {$row_index < [llength $lines]} {incr row_index} {
         getcell $capacitor child 0 0 parent [um $ux] [um $uy]
 
         # bottom plate to its line in the gap on the right
-        set lx [expr {$ux + 2.88 + [lsearch $bottoms $bottom] * 0.6}]
+        # bottom plate to its line in the gap on the right, which drops on metal4 to the
+        # switch channel below the array, clear of the switches' own straps
+        set lx [expr {$ux + 2.88 + [lsearch $bottoms $bottom] * 0.75}]
         rect metal3 [expr {$ux + 2.3}] [expr {$uy - 0.2}] $lx [expr {$uy + 0.2}]
         contact via2 $lx $uy
-        tap bus $bottom $lx $uy
+        rect metal2 [expr {$lx - 0.13}] $drop [expr {$lx + 0.13}] $uy
+        rect metal3 [expr {$lx - 0.19}] [expr {$drop - 0.35}] [expr {$lx + 0.19}] [expr {$drop + 0.35}]
+        contact via2 $lx $drop
+        contact via3 $lx $drop
+        tap switch_p $bottom $lx $drop metal4
 
-        # top plate up to a sump track or down to a sumn track; dummies shorted
-        if {$top eq "sump"} {
-            rect metal4 [expr {$ux - 0.93}] [expr {$uy + 1.0}] [expr {$ux - 0.53}] [expr {$uy + 2.35}]
-        } elseif {$top eq "sumn"} {
-            rect metal4 [expr {$ux - 0.93}] [expr {$uy - 1.0}] [expr {$ux - 0.53}] [expr {$uy - 2.45}]
-        } else {
+        # top plate to the track above or below; dummies shorted
+        if {$top eq "vss"} {
             rect metal4 [expr {$ux + 0.4}] [expr {$uy - 0.2}] [expr {$ux + 2.0}] [expr {$uy + 0.2}]
+            continue
         }
+        set gap [expr {$row_index - (($row_index + ($top eq "sump")) % 2)}]
+        set gy [expr {$array_y + $gap * $unit_y + $unit_y / 2.0}]
+        rect metal4 [expr {$ux - 0.93}] [expr {$uy + ($gap < $row_index ? -1.0 : 1.0)}] [expr {$ux - 0.53}] $gy
+        dict lappend reach $gap [expr {$ux - 0.73}]
     }
 }
+set array_left [expr {$array_x - 3.0}]
 set array_right [expr {$array_x + 6 * $unit_x + 6.0}]
-set right [expr {max($right, $array_right)}]
 
-# trunks: sumn on the left, sump first on the right, then every net in more than one channel
+# trunks join a net's tracks in different channels, p-side nets on the left and n-side nets
+# on the right, the summing nodes innermost
 set where {}
+set mean {}
 foreach item $taps {
-    lassign $item channel net
+    lassign $item channel net x
     dict lappend where $net $channel
+    dict lappend mean $net $x
 }
-set trunks {sump}
-foreach net [lsort [dict keys $where]] {
-    if {$net ni {sump sumn} && [llength [lsort -unique [dict get $where $net]]] > 1} {
-        lappend trunks $net
+set trunk_x [dict create]
+set next [dict create left [expr {min(-1.5, $array_left)}] right [expr {max($width + 1.5, $array_right)}]]
+foreach net [concat {sump sumn} [lsort [dict keys $where]]] {
+    if {[dict exists $trunk_x $net] || [llength [lsort -unique [dict get $where $net]]] < 2 && $net ni {sump sumn}} {
+        continue
     }
-}
-set trunk_x [dict create sumn -2.0]
-foreach net $trunks {
-    dict set trunk_x $net [expr {$right + 1.0 + [lsearch $trunks $net] * $trunk_pitch}]
+    set xs [dict get $mean $net]
+    set side [expr {$net eq "sump" || ($net ne "sumn" && [tcl::mathop::+ {*}$xs] / [llength $xs] < $width / 2.0) ? "left" : "right"}]
+    set step [expr {$side eq "left" ? -$trunk_pitch : $trunk_pitch}]
+    dict set trunk_x $net [dict get $next $side]
+    dict set next $side [expr {[dict get $next $side] + ($net in {sump sumn} ? 2 : 1) * $step}]
 }
 
-# the summing-node tracks of the array run to their trunks
+# summing-node tracks of the array
 set span [dict create]
-for {set gap 0} {$gap < 6} {incr gap} {
-    set gy [expr {$array_y + $gap * $unit_y}]
-    if {$gap > 0} {
-        rect metal4 [expr {$array_x - 2.5}] [expr {$gy + 1.95}] [expr {[dict get $trunk_x sump] + 0.2}] [expr {$gy + 2.35}]
-        dict lappend span sump [expr {$gy + 2.15}]
-    }
-    if {$gap < 5} {
-        rect metal4 [expr {[dict get $trunk_x sumn] - 0.2}] [expr {$gy + 2.75}] [expr {$array_x + 6 * $unit_x}] [expr {$gy + 3.15}]
-        dict lappend span sumn [expr {$gy + 2.95}]
-    }
+dict for {gap xs} $reach {
+    set net [expr {$gap % 2 ? "sump" : "sumn"}]
+    set gy [expr {$array_y + $gap * $unit_y + $unit_y / 2.0}]
+    lappend xs [dict get $trunk_x $net]
+    rect metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$gy - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$gy + 0.2}]
+    dict lappend span $net $gy
 }
 
 # straps, tracks and their vias onto the trunks
 set track_y [dict create]
 dict for {channel info} $channels {
     lassign $info base nets
-    foreach net $nets {
-        dict set track_y $channel $net [expr {$base + 0.4 + [lsearch $nets $net] * $track_pitch}]
+    for {set index 0} {$index < [llength $nets]} {incr index} {
+        dict set track_y $channel [lindex $nets $index] [expr {$base + 0.4 + $index * $track_pitch}]
     }
 }
 set extent [dict create]
 foreach item $taps {
-    lassign $item channel net x y
+    lassign $item channel net x y layer
     set ty [dict get $track_y $channel $net]
-    rect metal2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $ty
-    contact via2 $x $ty
+    if {$layer eq "metal2"} {
+        rect metal2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $ty
+        contact via2 $x $ty
+    } else {
+        rect metal4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $ty
+        contact via3 $x $ty
+    }
     dict lappend extent "$channel $net" $x
 }
 dict for {key xs} $extent {
