@@ -493,8 +493,16 @@ dict for {net x} $trunk_x {
 # labels: every port, and the summing nodes that benches probe
 set ports {inp inn oap oan outp outn vrefp vrefn vcm vcalh vcall vcmi vbp vbpc vbnc vbnt smp smp_b top top_b
     amp amp_b smpi smpi_b scp scp_b scn scn_b dp dp_b dn dn_b dz dz_b vdd vss sump sumn}
+set spare 0
 foreach net $ports {
-    if {[dict exists $trunk_x $net]} {
+    if {![dict exists $where $net]} {
+        # a port that no device uses still gets its pin, below the left trunks
+        set x [expr {[dict get $next left] - $spare * 1.5}]
+        rect metal3 [expr {$x - 0.5}] -1.175 [expr {$x + 0.5}] -0.825
+        box [um [expr {$x - 0.2}]] [um -1.175] [um [expr {$x + 0.2}]] [um -0.825]
+        label $net c metal3
+        incr spare
+    } elseif {[dict exists $trunk_x $net]} {
         set x [dict get $trunk_x $net]
         set ly [tcl::mathfunc::min {*}[dict get $span $net]]
         box [um [expr {$x - 0.2}]] [um [expr {$ly - 0.2}]] [um [expr {$x + 0.2}]] [um [expr {$ly + 0.2}]]
