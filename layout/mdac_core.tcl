@@ -262,12 +262,11 @@ proc triode {size count} {
 }
 
 proc switches {model side} {
-    global switch_n switch_p reference_n reference_p top_n top_p flip_n flip_p
+    global switch_n switch_p reference_n reference_p flip_n flip_p
     lassign $side s vin out high low up_b down
     if {$model eq "n"} {
         set m nfet_01v8_lvt
         return [list \
-            [plain $m $top_n sum$s top vcmi] \
             [plain $m $flip_n cfb$s amp $out] \
             [plain $m $switch_n $vin smp cfb$s] \
             [plain $m $switch_n $vin smpi csb$s] \
@@ -278,7 +277,6 @@ proc switches {model side} {
     }
     set m pfet_01v8_lvt
     return [list \
-        [plain $m $top_p vcmi top_b sum$s] \
         [plain $m $flip_p $out amp_b cfb$s] \
         [plain $m $switch_p cfb$s smp_b $vin] \
         [plain $m $switch_p csb$s smpi_b $vin] \
@@ -291,21 +289,23 @@ proc switches {model side} {
 cellname create mdac_core
 load mdac_core -silent
 
-# rows from the bottom: ota loads, cascodes, input pair, then the switches under the array,
-# so that the summing nodes stay short; each side's switches run from the top-plate switch
-# in the middle to the bottom-plate switches at the ends, next to their trunks
+# rows from the bottom: the bottom-plate switches, the capacitor array, then the ota with
+# the top-plate switches at the ends of its rows; each side's switches run from the middle to
+# the ends, next to their trunks
 set sides {{p inp outp vcalh vcall dp_b dn} {n inn outn vcall vcalh dn_b dp}}
-set rows [list \
-    ota_load vdd [list [plain pfet_01v8_lvt $pcasc xp vbpc oan $units] [loads $load [expr {2 * $units}]] \
-        [plain pfet_01v8_lvt $pcasc xn vbpc oap $units]] \
-    ota_cascode vss [list [plain nfet_01v8_lvt $ncasc yp vbnc oan $units] \
-        [plain nfet_01v8_lvt $ncasc yn vbnc oap $units]] \
-    ota_input vss [list [plain nfet_01v8_lvt $tailcasc cmfb vbnt tail [expr {2 * $units}]] \
-        [input_pair $input $units] [triode $tail $units]] \
+set below [list \
     switch_n vss [concat [lreverse [switches n [lindex $sides 0]]] [list [plain nfet_01v8_lvt $switch_n outp smp outn]] \
         [switches n [lindex $sides 1]]] \
     switch_p vdd [concat [lreverse [switches p [lindex $sides 0]]] [list [plain pfet_01v8_lvt $switch_p outn smp_b outp]] \
         [switches p [lindex $sides 1]]]]
+set above [list \
+    ota_input vss [list [plain nfet_01v8_lvt $top_n sump top vcmi] [plain nfet_01v8_lvt $tailcasc cmfb vbnt tail [expr {2 * $units}]] \
+        [input_pair $input $units] [triode $tail $units] [plain nfet_01v8_lvt $top_n sumn top vcmi]] \
+    ota_load vdd [list [plain pfet_01v8_lvt $top_p vcmi top_b sump] [plain pfet_01v8_lvt $pcasc xp vbpc oan $units] \
+        [loads $load [expr {2 * $units}]] [plain pfet_01v8_lvt $pcasc xn vbpc oap $units] \
+        [plain pfet_01v8_lvt $top_p vcmi top_b sumn]] \
+    ota_cascode vss [list [plain nfet_01v8_lvt $ncasc yp vbnc oan $units] \
+        [plain nfet_01v8_lvt $ncasc yn vbnc oap $units]]]
 
 proc row_width {devices} {
     global device_gap
@@ -318,45 +318,49 @@ proc row_width {devices} {
 }
 
 set width 0
-foreach {channel body devices} $rows {
+foreach {channel body devices} [concat $below $above] {
     set width [expr {max($width, [row_width $devices])}]
 }
 
 # the summing nodes take the tracks nearest the row, split by the body line and a free track,
 # then the nets that load the ota come before clocks and static lines
 set sensitive {csbp cfbp csbn cfbn outp outn inp inn oap oan tail cmfb yp yn xp xn}
-set y 0
 set channels {}
-foreach {channel body devices} $rows {
-    set height 0
-    foreach entry $devices {
-        set height [expr {max($height, [lindex $entry 1] / 2.0)}]
-    }
-    set y [expr {$y + $height + 2.8}]
-    set base [lindex [row $channel $y [expr {($width - [row_width $devices]) / 2.0}] $body $devices] 0]
-    set nets {}
-    foreach item $taps {
-        if {[lindex $item 0] eq $channel && [lsearch $nets [lindex $item 1]] < 0} {
-            lappend nets [lindex $item 1]
+proc stack {rows y} {
+    global taps channels width track_pitch sensitive
+    foreach {channel body devices} $rows {
+        set height 0
+        foreach entry $devices {
+            set height [expr {max($height, [lindex $entry 1] / 2.0)}]
         }
-    }
-    set order {}
-    foreach net {sump sumn} {
-        if {$net in $nets} {
-            lappend order $net $body
+        set y [expr {$y + $height + 2.8}]
+        set base [lindex [row $channel $y [expr {($width - [row_width $devices]) / 2.0}] $body $devices] 0]
+        set nets {}
+        foreach item $taps {
+            if {[lindex $item 0] eq $channel && [lsearch $nets [lindex $item 1]] < 0} {
+                lappend nets [lindex $item 1]
+            }
         }
-    }
-    if {[llength $order]} {
-        set order [linsert [lrange $order 0 end-1] end {}]
-    }
-    foreach net [concat $sensitive $nets] {
-        if {$net in $nets && $net ni $order} {
-            lappend order $net
+        set order {}
+        foreach net {sump sumn} {
+            if {$net in $nets} {
+                lappend order $net $body
+            }
         }
+        if {[llength $order]} {
+            set order [linsert [lrange $order 0 end-1] end {}]
+        }
+        foreach net [concat $sensitive $nets] {
+            if {$net in $nets && $net ni $order} {
+                lappend order $net
+            }
+        }
+        dict set channels $channel [list $base $order]
+        set y [expr {$base + ([llength $order] + 1) * $track_pitch}]
     }
-    dict set channels $channel [list $base $order]
-    set y [expr {$base + ([llength $order] + 1) * $track_pitch}]
+    return $y
 }
+set y [stack $below 0]
 
 # capacitor array: a = cs p, b = cf p, c = cs n, d = cf n, each centroid on the middle
 # unit; the middle unit and the outer ring are dummies
@@ -419,6 +423,7 @@ for {set row_index 0} {$row_index < [llength $lines]} {incr row_index} {
     }
 }
 set array_left [expr {$array_x - 3.0}]
+stack $above [expr {$array_y + 6 * $unit_y + 1.0}]
 set array_right [expr {$array_x + 6 * $unit_x + 6.0}]
 
 # trunks join a net's tracks in different channels, p-side nets on the left and n-side nets
