@@ -4,7 +4,6 @@ mdac_core_input: input capacitance of the core while it samples, each side
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
-iref vdd iref 10u
 
 vcm_source vcm_ideal 0 {vcm_level}
 rcm vcm_ideal vcm 50
@@ -26,8 +25,15 @@ vhigh high_ideal 0 {vdd}
 rhigh high_ideal high 50
 rlow low 0 50
 
-xladder vrefp vrefn vcm vcalh t75p t75n vcall vss ref_ladder
-xbias iref vcmi vbp vbpc vbnc vbnt vcm vdd vss bias
+* the passive sampling network alone: the ota is held off and the top plates sit on vcm,
+* because the top-plate switch holds the summing nodes whatever the ota does
+rvbp vdd vbp 50
+rvbpc vdd vbpc 50
+rvbnc vbnc 0 50
+rvbnt vbnt 0 50
+rvcmi vcm vcmi 50
+rvcalh vcm vcalh 50
+rvcall vcm vcall 50
 
 xdut inp inn outp outn outp outn vrefp vrefn vcm vcalh vcall vcmi vbp vbpc vbnc vbnt
 + high low high low low high high low low high low high low high low high low high vdd vss mdac_core
