@@ -65,7 +65,8 @@ proc device_cell {model w l nf} {
     return $cell
 }
 
-# a device of count units: {model w l stripes gates}, one net a stripe and a finger
+# a device is {model w l stripes gates}, a net for each stripe and a gate net for each
+# finger; count units of one size become one device with count times the fingers
 proc fingers {model size count} {
     lassign $size total l nf
     return [list $model [expr {$total / double($nf)}] $l [expr {$nf * $count}]]
@@ -82,6 +83,8 @@ proc plain {model size source gate drain {count 1}} {
     return [list $model $w $l $stripes $gates]
 }
 
+# finger pitch of the kit generator; at minimum length its gate contacts alternate ends,
+# which widens the pitch
 proc pitch {l nf} {
     if {$l < 0.2 && $nf > 1} {
         return 0.48
@@ -97,7 +100,8 @@ proc tap {channel net x y {layer metal2}} {
     lappend taps [list $channel $net $x $y $layer]
 }
 
-# a row of devices centred on y, with its channel above; returns the row's top and right edge
+# a row of devices centred on y, with its channel above; returns the channel's base and the
+# row's right edge
 proc row {channel y x body devices} {
     global device_gap track_pitch
     set levels 0
@@ -436,6 +440,29 @@ foreach item $taps {
     dict lappend mean $net $x
 }
 set trunk_x [dict create]
+
+# a bottom-plate net carries on down one of its own drops from the array to the lower switch
+# row, the drop nearest that row's switches, in place of a trunk at the side
+foreach net [lrange $bottoms 0 3] {
+    set drops {}
+    set below_x {}
+    foreach item $taps {
+        lassign $item channel name x y layer
+        if {$name ne $net} {
+            continue
+        }
+        if {$layer eq "metal4"} {
+            lappend drops $x
+        } elseif {$channel eq "switch_n"} {
+            lappend below_x $x
+        }
+    }
+    set centre [expr {[tcl::mathop::+ {*}$below_x] / [llength $below_x]}]
+    dict set trunk_x $net [lindex [lsort -real -command {apply {{a b} {
+        upvar centre centre
+        expr {abs($a - $centre) < abs($b - $centre) ? -1 : 1}
+    }}} $drops] 0]
+}
 set next [dict create left [expr {min(-1.5, $array_left)}] right [expr {max($width + 1.5, $array_right)}]]
 foreach net [concat {sump sumn} [lsort [dict keys $where]]] {
     if {[dict exists $trunk_x $net] || [llength [lsort -unique [dict get $where $net]]] < 2 && $net ni {sump sumn}} {
