@@ -17,8 +17,8 @@ set flip_p {6 0.35 1}
 set mim {3 3}
 
 # pitches
-set track_pitch 1.0
-set trunk_pitch 1.5
+set track_pitch 0.75
+set trunk_pitch 1.0
 set device_gap 2.6
 set unit_x 9.8
 set unit_y 5.2
@@ -102,8 +102,11 @@ proc tap {channel net x y {layer metal2}} {
 
 # a row of devices centred on y, with its channel above; returns the channel's base and the
 # row's right edge
-proc row {channel y x body devices} {
+proc row {channel y x body devices {lower ""}} {
     global device_gap track_pitch
+    if {$lower eq ""} {
+        set lower $channel
+    }
     set levels 0
     set height 0
     foreach entry $devices {
@@ -201,7 +204,7 @@ proc row {channel y x body devices} {
             rect metal1 [expr {min([tcl::mathfunc::min {*}$xs], $end) - 0.115}] [expr {$bar - 0.15}] \
                 [expr {max([tcl::mathfunc::max {*}$xs], $end) + 0.115}] [expr {$bar + 0.15}]
             contact via1 $end $bar
-            tap $channel $net $end $bar
+            tap $lower $net $end $bar
         }
         set x [expr {$cx + $half + $device_gap / 2.0}]
     }
@@ -221,7 +224,7 @@ proc row {channel y x body devices} {
     rect mcon [expr {$left + 0.3}] [expr {$ty - 0.085}] [expr {$x - 0.3}] [expr {$ty + 0.085}]
     rect metal1 $left [expr {$ty - 0.2}] $x [expr {$ty + 0.2}]
     contact via1 [expr {$start - 0.2}] $ty
-    tap $channel $body [expr {$start - 0.2}] $ty
+    tap $lower $body [expr {$start - 0.2}] $ty
     return [list [expr {$y + $height + 1.2 + $levels * $track_pitch}] $x]
 }
 
@@ -330,15 +333,27 @@ foreach {channel body devices} [concat $below $above] {
 # then the nets that load the ota come before clocks and static lines
 set sensitive {csbp cfbp csbn cfbn outp outn inp inn oap oan tail cmfb yp yn xp xn}
 set channels {}
-proc stack {rows y} {
+proc stack {rows y {split {}}} {
     global taps channels width track_pitch sensitive
     foreach {channel body devices} $rows {
         set height 0
+        set gates {}
         foreach entry $devices {
             set height [expr {max($height, [lindex $entry 1] / 2.0)}]
+            foreach gate [lindex $entry 4] {
+                if {$gate ne "=" && $gate ni $gates} {
+                    lappend gates $gate
+                }
+            }
+        }
+        set below $channel
+        if {$channel in $split} {
+            set below ${channel}_gates
+            dict set channels $below [list [expr {$y + 0.5}] [concat $body $gates]]
+            set y [expr {$y + 0.5 + ([llength $gates] + 1) * $track_pitch}]
         }
         set y [expr {$y + $height + 2.8}]
-        set base [lindex [row $channel $y [expr {($width - [row_width $devices]) / 2.0}] $body $devices] 0]
+        set base [lindex [row $channel $y [expr {($width - [row_width $devices]) / 2.0}] $body $devices $below] 0]
         set nets {}
         foreach item $taps {
             if {[lindex $item 0] eq $channel && [lsearch $nets [lindex $item 1]] < 0} {
@@ -364,7 +379,9 @@ proc stack {rows y} {
     }
     return $y
 }
-set y [stack $below 0]
+# the switch rows take their gates and body from a channel of their own below them, which
+# halves the channel that the bottom plates share
+set y [stack $below 0 {switch_n switch_p}]
 
 # capacitor array: a = cs p, b = cf p, c = cs n, d = cf n, each centroid on the middle
 # unit; the middle unit and the outer ring are dummies
