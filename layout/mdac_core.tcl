@@ -384,14 +384,15 @@ proc stack {rows y {split {}}} {
 set y [stack $below 0 {switch_n switch_p}]
 
 # capacitor array: a = cs p, b = cf p, c = cs n, d = cf n, each centroid on the middle
-# unit; the middle unit and the outer ring are dummies
+# unit; the middle unit and the outer ring are dummies. Each group keeps to three columns
+# and the lower rows where it can, which keeps its bottom-plate lines short.
 set pattern {
     .......
-    .dabac.
-    .bcbcd.
-    .ca.da.
-    .dacac.
-    .cabdb.
+    .addab.
+    .acbcc.
+    .ac.cb.
+    .bcdda.
+    .bcdaa.
     .......
 }
 set plates {a {sump csbp} b {sump cfbp} c {sumn csbn} d {sumn cfbn} . {vss vss}}
