@@ -329,7 +329,7 @@ foreach {channel body devices} [concat $below $above] {
     set width [expr {max($width, [row_width $devices])}]
 }
 
-# the summing nodes take the tracks nearest the row, split by the body line and a free track,
+# the summing nodes take the tracks nearest the row, each followed by a free track,
 # then the nets that load the ota come before clocks and static lines
 set sensitive {csbp cfbp csbn cfbn outp outn inp inn oap oan tail cmfb yp yn xp xn}
 set channels {}
@@ -363,11 +363,8 @@ proc stack {rows y {split {}}} {
         set order {}
         foreach net {sump sumn} {
             if {$net in $nets} {
-                lappend order $net $body
+                lappend order $net {}
             }
-        }
-        if {[llength $order]} {
-            set order [linsert [lrange $order 0 end-1] end {}]
         }
         foreach net [concat $sensitive $nets] {
             if {$net in $nets && $net ni $order} {
