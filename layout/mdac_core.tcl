@@ -187,7 +187,7 @@ proc row {channel y x body devices {lower ""}} {
                 }
             }
         }
-        foreach side {top bottom} sign {1 -1} strap {1 -1} net $nets {
+        foreach side {top bottom} sign {1 -1} net $nets {
             set xs [dict get $used $side]
             if {![llength $xs]} {
                 continue
@@ -200,7 +200,7 @@ proc row {channel y x body devices {lower ""}} {
             foreach gx $xs {
                 rect metal1 [expr {$gx - 0.115}] $pad [expr {$gx + 0.115}] $bar
             }
-            set end [expr {$cx + $strap * ($half + 0.55)}]
+            set end [expr {$cx + $sign * ($half + 0.55)}]
             rect metal1 [expr {min([tcl::mathfunc::min {*}$xs], $end) - 0.115}] [expr {$bar - 0.15}] \
                 [expr {max([tcl::mathfunc::max {*}$xs], $end) + 0.115}] [expr {$bar + 0.15}]
             contact via1 $end $bar
