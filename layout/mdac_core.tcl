@@ -298,16 +298,17 @@ load mdac_core -silent
 
 # rows from the bottom: the bottom-plate switches, the capacitor array, then the ota with
 # the top-plate switches at the ends of its rows; each side's switches run from the middle to
-# the ends, next to their trunks
+# the ends, next to their trunks. The triode cmfb devices sit in the middle of the switch row,
+# beside the output switches that share their gate nets, which keeps outp and outn short.
 set sides {{p inp outp vcalh vcall dp_b dn} {n inn outn vcall vcalh dn_b dp}}
 set below [list \
-    switch_n vss [concat [lreverse [switches n [lindex $sides 0]]] [list [plain nfet_01v8_lvt $switch_n outp smp outn]] \
+    switch_n vss [concat [lreverse [switches n [lindex $sides 0]]] [list [plain nfet_01v8_lvt $switch_n outp smp outn] [triode $tail $units]] \
         [switches n [lindex $sides 1]]] \
     switch_p vdd [concat [lreverse [switches p [lindex $sides 0]]] [list [plain pfet_01v8_lvt $switch_p outn smp_b outp]] \
         [switches p [lindex $sides 1]]]]
 set above [list \
     ota_input vss [list [plain nfet_01v8_lvt $top_n sump top vcmi] [plain nfet_01v8_lvt $tailcasc cmfb vbnt tail [expr {2 * $units}]] \
-        [input_pair $input $units] [triode $tail $units] [plain nfet_01v8_lvt $top_n sumn top vcmi]] \
+        [input_pair $input $units] [plain nfet_01v8_lvt $top_n sumn top vcmi]] \
     ota_load vdd [list [plain pfet_01v8_lvt $top_p vcmi top_b sump] [plain pfet_01v8_lvt $pcasc xp vbpc oan $units] \
         [loads $load [expr {2 * $units}]] [plain pfet_01v8_lvt $pcasc xn vbpc oap $units] \
         [plain pfet_01v8_lvt $top_p vcmi top_b sumn]] \
