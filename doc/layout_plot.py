@@ -24,6 +24,8 @@ def main():
     view.load_layout(str(GDS), True)
     view.load_layer_props(str(LAYERS))
     view.max_hier()
+
+    # nwell, metal3, metal4 and the MIM layer hollow, so that the devices show through them
     for layer in view.each_layer():
         if layer.source_layer in (64, 71) or (layer.source_layer, layer.source_datatype) in ((89, 44), (70, 20)):
             layer.dither_pattern = 1
