@@ -1,7 +1,7 @@
 # sizes, as in xschem/draw_core.py: total W, L and fingers of one unit
 set units 4
 set input {8 0.4 4}
-set ncasc {18 2.2 2}
+set ncasc {18 2.6 2}
 set pcasc {10 0.35 2}
 set load {15 1 2}
 set tail {3 0.5 1}

@@ -25,7 +25,7 @@ JUNCTIONS = (
 UNITS = 4
 SIZES = {
     "input": dict(W=8, L=0.4, nf=4),
-    "ncasc": dict(W=18, L=2.2, nf=2),
+    "ncasc": dict(W=18, L=2.6, nf=2),
     "pcasc": dict(W=10, L=0.35, nf=2),
     "load": dict(W=15, L=1, nf=2),
     "tail": dict(W=3, L=0.5, nf=1),
@@ -157,7 +157,7 @@ def draw_ota():
             sheet.mos("pfet_01v8_lvt", x, -180, drain, "vbpc", node_p, "vdd", **SIZES["pcasc"],
                       note="pfet cascode, minimum lvt length" if note else None)
             sheet.mos("nfet_01v8_lvt", x, -60, drain, "vbnc", node_n, "vss", **SIZES["ncasc"],
-                      note="area sets the second pole, pm 70 to 73 deg over corners" if note else None)
+                      note="l 2.6 sets the second pole, pm 72 to 73.5 deg on the extracted core" if note else None)
             sheet.mos("nfet_01v8_lvt", x, 60, node_n, gate_in, "tail", "vss", **SIZES["input"],
                       note="gm/id near 17 at 20 ua a unit, l 0.4 for gain" if note else None)
             sheet.mos("nfet_01v8_lvt", x, 180, "tail", "vbnt", "cmfb", "vss", **SIZES["tailcasc"],
