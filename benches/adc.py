@@ -28,7 +28,6 @@ SINE_FREQUENCY = 656.25e3
 SINE_AMPLITUDE = 10 ** (-1 / 20) * VREF
 STAGES = stagefit.STAGES
 FORCE_LINES = ("fe", "fh", "fl", "ce", "cs")
-OTHER_CELLS = ("comparator", "stage_logic", "bias", "ref_ladder", "clock_driver")
 
 
 class BenchError(RuntimeError):
@@ -61,14 +60,6 @@ def deck(title, body):
         title,
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
-    ]
-    # signoff hands over mdac_core alone, so the other leaf cells come from the netlist build
-    for cell in OTHER_CELLS:
-        netlist = ROOT / "build/xschem" / f"{cell}.spice"
-        if not netlist.is_file():
-            raise BenchError(f"{netlist} is missing; run make netlist")
-        lines.append(f".include {netlist}")
-    lines += [
         f".include {ROOT}/spice/stage.sp",
         f".include {ROOT}/spice/flash.sp",
         f".include {ROOT}/spice/adc.sp",
