@@ -21,6 +21,8 @@ SPLIT = dict(n=dict(W=0.84, L=0.15), p=dict(W=1.68, L=0.15))
 NAND2 = dict(n=dict(W=2.5, L=0.15, nf=1), p=dict(W=4, L=0.15, nf=2))
 NAND3 = dict(n=dict(W=3.6, L=0.15, nf=2), p=dict(W=4, L=0.15, nf=2))
 DRIVER = dict(n=dict(W=1, L=0.15, nf=1), p=dict(W=2, L=0.15, nf=1))
+DECODE = dict(n=dict(W=0.42, L=0.15), p=dict(W=0.42, L=0.15))
+AOI = dict(n=dict(W=3.6, L=0.15, nf=2), p=dict(W=8, L=0.15, nf=2))
 
 NOTES = dict(
     pass_n="minimum, input settles within smp",
@@ -39,6 +41,10 @@ NOTES = dict(
     nand3_n="series three, fall under 0.25 ns",
     driver_p="true edge under 0.3 ns at ss_cold into 35 ff",
     driver_n="true fall under 0.25 ns",
+    decode_p="minimum, settles early in smp and holds through amp",
+    decode_n="minimum, settles early in smp and holds through amp",
+    aoi_p="two in series, so twice the nand3 width",
+    aoi_n="series three as the nand3, fall under 0.25 ns",
 )
 
 
@@ -52,8 +58,8 @@ def transmission_gate(sheet, x, y, a, b, on, off, sizes, kind):
     sheet.mos("pfet_01v8", x + 150, y, b, off, a, "vdd", **sizes["p"], note=NOTES[f"{kind}_p"])
 
 
-def nand(sheet, x, y, inputs, out, sizes):
-    kind = f"nand{len(inputs)}"
+def nand(sheet, x, y, inputs, out, sizes, kind=None):
+    kind = kind or f"nand{len(inputs)}"
     for index, gate in enumerate(inputs):
         sheet.mos("pfet_01v8", x + 150 * index, y - 60, out, gate, "vdd", "vdd", **sizes["p"], note=NOTES[f"{kind}_p"])
 
@@ -64,6 +70,33 @@ def nand(sheet, x, y, inputs, out, sizes):
         sheet.mos("nfet_01v8", x + 150 * index, y + 60 + 80 * index, top, gate, bottom, "vss", **sizes["n"],
                   note=NOTES[f"{kind}_n"])
         top = bottom
+
+
+def nor(sheet, x, y, inputs, out, sizes, kind):
+    top = "vdd"
+    for index, gate in enumerate(inputs):
+        bottom = out if index == len(inputs) - 1 else f"{out}_{index + 1}"
+        sheet.mos("pfet_01v8", x + 150 * index, y - 60 - 80 * index, bottom, gate, top, "vdd", **sizes["p"],
+                  note=NOTES[f"{kind}_p"])
+        top = bottom
+    for index, gate in enumerate(inputs):
+        sheet.mos("nfet_01v8", x + 150 * index, y + 60, out, gate, "vss", "vss", **sizes["n"], note=NOTES[f"{kind}_n"])
+
+
+def and_or_invert(sheet, x, y, groups, out, sizes):
+    middle = f"{out}_pull"
+    for row, group in enumerate(reversed(groups)):
+        source, drain = ("vdd", middle) if row == 0 else (middle, out)
+        for index, gate in enumerate(group):
+            sheet.mos("pfet_01v8", x + 150 * index, y - 60 - 80 * row, drain, gate, source, "vdd", **sizes["p"],
+                      note=NOTES["aoi_p"])
+    for column, group in enumerate(groups):
+        top = out
+        for index, gate in enumerate(group):
+            bottom = "vss" if index == len(group) - 1 else f"{out}_{column + 1}_{index + 1}"
+            sheet.mos("nfet_01v8", x + 450 * column, y + 60 + 80 * index, top, gate, bottom, "vss", **sizes["n"],
+                      note=NOTES["aoi_n"])
+            top = bottom
 
 
 def latch(sheet, x, y, d, stem):
@@ -83,26 +116,37 @@ def draw_stage_logic():
                                      ("cal_en", "cal"), ("cal_sign", "sign"))):
         latch(sheet, -100, row * 260, d, stem)
 
+    sheet.text(-100, 1300, "forced decision and pass, from the latched force code", 0.25)
+    nor(sheet, -100, 1500, ("fdh_qb", "fdl_qb"), "forced_h", DECODE, "decode")
+    nand(sheet, 300, 1500, ("fdh_qb", "fdl_qb"), "forced_l", DECODE, "decode")
+    nand(sheet, 700, 1500, ("fe_q", "fdh_q", "fdl_qb"), "pass_b", DECODE, "decode")
+    inverter(sheet, 1200, 1500, "pass_b", "pass", DECODE, "decode")
+    nor(sheet, -100, 1900, ("cal_qb", "pass"), "calibrating", DECODE, "decode")
+    sheet.text(-100, 2150, "force_dh high with force_dl low is pass: cs samples vcm and d = 0, overriding cal_en", 0.15)
+
     sheet.text(1100, -160, "decision with force override", 0.25)
-    transmission_gate(sheet, 1100, 0, "fdh_q", "eh", "fe_q", "fe_qb", SELECT, "select")
+    transmission_gate(sheet, 1100, 0, "forced_h", "eh", "fe_q", "fe_qb", SELECT, "select")
     transmission_gate(sheet, 1100, 120, "hi", "eh", "fe_qb", "fe_q", SELECT, "select")
-    transmission_gate(sheet, 1100, 300, "fdl_q", "el", "fe_q", "fe_qb", SELECT, "select")
+    transmission_gate(sheet, 1100, 300, "forced_l", "el", "fe_q", "fe_qb", SELECT, "select")
     transmission_gate(sheet, 1100, 420, "lo", "el", "fe_qb", "fe_q", SELECT, "select")
     inverter(sheet, 1100, 640, "eh", "eh_b", SPLIT, "split")
     inverter(sheet, 1300, 640, "el", "el_b", SPLIT, "split")
 
-    sheet.text(1600, -160, "switch enables, complements straight from the nand", 0.25)
+    sheet.text(1600, -160, "switch enables, complements straight from the gate", 0.25)
     enables = (
         (("amp", "eh"), "dp"),
         (("amp", "el_b"), "dn"),
-        (("amp", "el", "eh_b"), "dz"),
-        (("smp", "cal_qb"), "smpi"),
-        (("smp", "cal_q", "sign_qb"), "scp"),
-        (("smp", "cal_q", "sign_q"), "scn"),
+        ((("amp", "el", "eh_b"), ("smp", "pass")), "dz"),
+        (("smp", "cal_qb", "pass_b"), "smpi"),
+        (("smp", "calibrating", "sign_qb"), "scp"),
+        (("smp", "calibrating", "sign_q"), "scn"),
     )
     for row, (inputs, enable) in enumerate(enables):
         y = row * 400
-        nand(sheet, 1600, y, inputs, f"{enable}_b", NAND2 if len(inputs) == 2 else NAND3)
+        if isinstance(inputs[0], tuple):
+            and_or_invert(sheet, 1600, y, inputs, f"{enable}_b", AOI)
+        else:
+            nand(sheet, 1600, y, inputs, f"{enable}_b", NAND2 if len(inputs) == 2 else NAND3)
         inverter(sheet, 2150, y, f"{enable}_b", enable, DRIVER, "driver")
     sheet.text(1600, 2450, "the transmission gates in mdac_core tolerate the one-inverter skew of the complements", 0.15)
 
