@@ -20,7 +20,9 @@ EDGE = 0.3e-9
 VCM = 0.85
 VREF = 0.5
 WARMUP = 2
-PLANNED = 12
+PLANNED = 16
+PASS_INPUTS = (0.6, -0.6)
+RANGE = 0.8
 CONVERSIONS = 32
 MAX_STEP = "5n"
 LATENCY = 5
@@ -84,24 +86,29 @@ def simulate(run, name, text):
 def stage_bench(run, vdd):
     """Gain, DAC steps and offset of every stage from forced conversions at dc inputs.
 
-    Two calibration-mode conversions follow the planned ones, one for each cal_sign,
-    with the stages alternating d = 0 and the forced d that brings the residue back.
+    Two conversions with every stage in pass follow the planned ones, then two in
+    calibration mode, one for each cal_sign, with the stages alternating d = 0 and
+    the forced d that brings the residue back.
     """
     inputs, decisions = stagefit.plan(PLANNED)
     pattern = np.array([0, 1] * (STAGES // 2))
-    conversions = WARMUP + PLANNED + 2
-    levels = np.concatenate([np.zeros(WARMUP), inputs, np.zeros(2)]) * VREF
-    forced = np.vstack([np.zeros((WARMUP, STAGES), dtype=int), decisions, pattern, -pattern])
+    planned = np.arange(WARMUP, WARMUP + PLANNED)
+    passing = planned[-1] + 1 + np.arange(len(PASS_INPUTS))
+    calibration = passing[-1] + 1 + np.arange(2)
+    conversions = calibration[-1] + 1
+    levels = np.concatenate([np.zeros(WARMUP), inputs, PASS_INPUTS, np.zeros(2)]) * VREF
+    forced = np.vstack([np.zeros((WARMUP, STAGES), dtype=int), decisions,
+                        np.full((len(PASS_INPUTS), STAGES), stagefit.PASS), pattern, -pattern])
     calibrating = np.zeros(conversions)
-    calibrating[-2:] = 1
+    calibrating[calibration] = 1
     sign = np.zeros(conversions)
-    sign[-1] = 1
+    sign[calibration[1]] = 1
 
     body = input_sources(list(levels), [n * PERIOD - HALF / 2 for n in range(conversions)])
     for k in range(1, STAGES + 1):
         times = [(2 * n + k - 1) * HALF - HALF / 2 for n in range(conversions)]
-        column = forced[:, k - 1]
-        lines = {"fe": np.ones(conversions), "fh": (column == 1), "fl": (column >= 0), "ce": calibrating, "cs": sign}
+        high, low = stagefit.force_levels(forced[:, k - 1])
+        lines = {"fe": np.ones(conversions), "fh": high, "fl": low, "ce": calibrating, "cs": sign}
         for line in FORCE_LINES:
             body += step_source(f"{line}{k}", f"{line}{k}", list(np.asarray(lines[line], dtype=float) * vdd),
                                 times, 100)
@@ -133,26 +140,38 @@ def stage_bench(run, vdd):
     def common(positive, negative, at):
         return (read(positive, at) + read(negative, at)) / 2
 
-    planned = np.arange(WARMUP, WARMUP + PLANNED)
+    vref = float(np.mean(differential("vrefp", "vrefn", np.array([sample_time(1, n) for n in planned]))))
     results = []
     report = {}
+    errors = []
     for k in range(1, STAGES + 1):
         before = ("vinp", "vinn") if k == 1 else (f"xadc.o{k - 1}p", f"xadc.o{k - 1}n")
         after = (f"xadc.o{k}p", f"xadc.o{k}n")
         summing = (f"xadc.xs{k}.xcore.sump", f"xadc.xs{k}.xcore.sumn")
         taken = np.array([sample_time(k, n) for n in range(conversions)]) - 0.2e-9
         settled = np.array([sample_time(k + 1, n) for n in range(conversions)]) - 0.2e-9
-        x = differential(*before, taken[planned])
-        y = differential(*after, settled[planned])
-        results.append(stagefit.fit(x, forced[planned, k - 1], y))
+        x = differential(*before, taken)
+        y = differential(*after, settled)
+        active = planned[forced[planned, k - 1] != stagefit.PASS]
+        *result, dropped = stagefit.fit_within(x[active], forced[active, k - 1], y[active], RANGE * vref)
+        results.append(tuple(result))
+        offset = result[3]
+
+        # pass: the planned conversions that skip this stage, then the two with every stage in pass
+        bypassed = np.concatenate([planned[forced[planned, k - 1] == stagefit.PASS], passing])
+        errors.append(stagefit.pass_error(x[bypassed], y[bypassed], offset))
+        report[f"stage{k}_dropped"] = dropped
+        report[f"stage{k}_pass_error_mv"] = 1e3 * errors[-1]
+        report[f"stage{k}_pass_gain"] = (y[passing[0]] - y[passing[1]]) / (x[passing[0]] - x[passing[1]])
         report[f"stage{k}_out_cm_mv"] = 1e3 * np.max(np.abs(common(*after, settled[WARMUP:]) - VCM))
-        report[f"stage{k}_sum_cm_mv"] = 1e3 * np.mean(common(*summing, settled[planned]))
-        report[f"stage{k}_sum_cm_cal0_mv"] = 1e3 * common(*summing, settled[-2])
-        report[f"stage{k}_sum_cm_cal1_mv"] = 1e3 * common(*summing, settled[-1])
+        report[f"stage{k}_sum_cm_mv"] = 1e3 * np.mean(common(*summing, settled[active]))
+        report[f"stage{k}_sum_cm_cal0_mv"] = 1e3 * common(*summing, settled[calibration[0]])
+        report[f"stage{k}_sum_cm_cal1_mv"] = 1e3 * common(*summing, settled[calibration[1]])
     shifts = [abs(report[f"stage{k}_sum_cm_cal{sign}_mv"] - report[f"stage{k}_sum_cm_mv"])
               for k in range(1, STAGES + 1) for sign in (0, 1)]
     report["cal_cm_shift_mv"] = max(shifts)
-    vref = float(np.mean(differential("vrefp", "vrefn", np.array([sample_time(1, n) for n in planned]))))
+    report["pass_error_mv"] = 1e3 * max(errors)
+    report["stage_fit_rms_mv"] = 1e3 * max(result[4] for result in results)
     return results, vref, report
 
 
@@ -258,7 +277,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     results, vref, report = stage_bench(run, vdd)
     for name, value in report.items():
-        print(f"{name} = {value:.2f}")
+        print(f"{name} = {value:.5g}")
     for k, (gain, step_plus, step_minus, offset, rms) in enumerate(results, 1):
         print(f"stage{k}_gain = {gain:.5f}")
         print(f"stage{k}_step_plus_mv = {step_plus * 1e3:.3f}")

@@ -12,35 +12,68 @@ class FitError(ValueError):
     pass
 
 
+PASS = 2
+ACTIVE = ((1, 2, 3), (4, 5, 6), (1, 3, 5), (2, 4, 6))
+
+
 def ideal_residue(x, d):
     return GAIN * x - STEP * d
 
 
-def plan(conversions, seed=1, limit=0.8, tries=400):
-    """Input levels and forced decisions that keep every residue within +-limit*Vref.
+def plan(conversions, seed=2, limit=0.7, scales=(0.975, 1.0), span=0.9, tries=400, redraws=400):
+    """Input levels and forced decisions whose residues stay within +-limit*Vref.
 
-    Returns (inputs, decisions) with inputs in units of Vref and decisions of shape
-    (conversions, STAGES). Each stage sees every decision value at least twice where
-    the seed allows it.
+    Each conversion forces the stages of one ACTIVE set and puts the others in pass,
+    so no residue lies more than three gains from the input. A decision is chosen only
+    if it keeps the residue in range for every stage gain and step scaled by one of
+    `scales`, which covers the finite OTA gain at every corner. Returns (inputs,
+    decisions) with inputs in units of Vref and decisions of shape (conversions,
+    STAGES) holding -1, 0, +1 or PASS.
     """
     rng = np.random.default_rng(seed)
+    scales = np.asarray(scales, dtype=float)
     best, best_score = None, -1
     for _ in range(tries):
-        inputs = rng.uniform(-0.9, 0.9, conversions)
-        decisions = np.zeros((conversions, STAGES), dtype=int)
-        for n, x in enumerate(inputs):
-            for k in range(STAGES):
-                allowed = [d for d in (-1, 0, 1) if abs(ideal_residue(x, d)) <= limit]
-                d = rng.choice(allowed)
-                decisions[n, k] = d
-                x = ideal_residue(x, d)
-        counts = [min(np.sum(decisions[:, k] == d) for d in (-1, 0, 1)) for k in range(STAGES)]
-        score = min(counts)
+        inputs = np.zeros(conversions)
+        decisions = np.full((conversions, STAGES), PASS)
+        for n in range(conversions):
+            active = ACTIVE[n % len(ACTIVE)]
+            for _ in range(redraws):
+                start = rng.uniform(-span, span)
+                x = np.full(len(scales), start)
+                row = []
+                for k in range(1, STAGES + 1):
+                    if k not in active:
+                        row.append(PASS)
+                        x = scales * x
+                        continue
+                    allowed = [d for d in (-1, 0, 1) if np.all(np.abs(scales * ideal_residue(x, d)) <= limit)]
+                    if not allowed:
+                        break
+                    d = rng.choice(allowed)
+                    row.append(d)
+                    x = scales * ideal_residue(x, d)
+                else:
+                    inputs[n], decisions[n] = start, row
+                    break
+            else:
+                raise FitError(f"no input keeps conversion {n} in range")
+        score = min(np.sum(decisions[:, k] == d) for k in range(STAGES) for d in (-1, 0, 1))
         if score > best_score:
             best, best_score = (inputs, decisions), score
         if score >= 2:
             break
     return best
+
+
+def force_levels(decisions):
+    """force_dh and force_dl for each decision; pass is the code dh = 1, dl = 0."""
+    decisions = np.asarray(decisions)
+    if not np.all(np.isin(decisions, (-1, 0, 1, PASS))):
+        raise FitError("decisions must be -1, 0, +1 or PASS")
+    high = (decisions == 1) | (decisions == PASS)
+    low = (decisions == 0) | (decisions == 1)
+    return high, low
 
 
 def fit(x, d, y):
@@ -65,6 +98,35 @@ def fit(x, d, y):
     gain, step_plus, step_minus, offset = solution
     rms = float(np.sqrt(np.mean((design @ solution - y) ** 2)))
     return float(gain), float(step_plus), float(step_minus), float(offset), rms
+
+
+def fit_within(x, d, y, limit, least=2):
+    """fit() on the conversions whose residue lies within +-limit.
+
+    Every decision must keep `least` conversions. Returns the five results of fit()
+    and the number of conversions dropped.
+    """
+    x, d, y = (np.asarray(v, dtype=float) for v in (x, d, y))
+    if not (x.shape == d.shape == y.shape):
+        raise FitError("x, d and y must be equal-length vectors")
+    if not np.all(np.isfinite(y)):
+        raise FitError("non-finite residue")
+    keep = np.abs(y) <= limit
+    for value in (-1, 0, 1):
+        if np.sum(keep & (d == value)) < least:
+            raise FitError(f"fewer than {least} conversions in range with d = {value:+d}")
+    return (*fit(x[keep], d[keep], y[keep]), int(np.sum(~keep)))
+
+
+def pass_error(x, y, offset):
+    """Largest |y - x - offset| of a stage in pass."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    if x.shape != y.shape or x.size == 0:
+        raise FitError("pass inputs and residues must be equal-length and not empty")
+    error = np.abs(y - x - offset)
+    if not np.all(np.isfinite(error)):
+        raise FitError("non-finite pass residue")
+    return float(error.max())
 
 
 def backend_values(gains, steps_plus, steps_minus, vref):

@@ -5,9 +5,10 @@ from gaincal import stagefit
 
 
 def synthetic(gain, step_plus, step_minus, offset, seed=3):
-    inputs, decisions = stagefit.plan(12, seed=seed)
-    x = inputs * 0.5
-    d = decisions[:, 0]
+    inputs, decisions = stagefit.plan(16, seed=seed)
+    active = decisions[:, 0] != stagefit.PASS
+    x = inputs[active] * 0.5
+    d = decisions[active, 0]
     y = gain * x - step_plus * (d == 1) + step_minus * (d == -1) + offset
     return x, d, y
 
@@ -47,15 +48,86 @@ def test_fit_refuses_garbled_input():
         stagefit.fit([0.1, 0.2, 0.3], [0, 1], [0.2, 0.4, 0.6])
 
 
-def test_plan_keeps_residues_in_range_and_uses_every_decision():
-    inputs, decisions = stagefit.plan(12, seed=1)
+@pytest.mark.parametrize("scale", [0.975, 0.99, 1.0])
+def test_plan_keeps_residues_in_range_and_uses_every_decision(scale):
+    inputs, decisions = stagefit.plan(16)
     for x, row in zip(inputs, decisions):
+        assert np.sum(row != stagefit.PASS) <= 3
         for d in row:
-            x = stagefit.ideal_residue(x, d)
-            assert abs(x) <= 0.8 + 1e-12
+            x = scale * (x if d == stagefit.PASS else stagefit.ideal_residue(x, d))
+            assert abs(x) <= 0.7 + 1e-12
     for k in range(stagefit.STAGES):
         for value in (-1, 0, 1):
-            assert np.sum(decisions[:, k] == value) >= 1
+            assert np.sum(decisions[:, k] == value) >= 2
+
+
+def test_force_levels_give_each_code():
+    high, low = stagefit.force_levels([-1, 0, 1, stagefit.PASS])
+    assert list(high) == [False, False, True, True]
+    assert list(low) == [False, True, True, False]
+
+
+def test_force_levels_refuse_an_unknown_decision():
+    with pytest.raises(stagefit.FitError):
+        stagefit.force_levels([0, 3])
+
+
+def test_fit_within_drops_compressed_residues():
+    x, d, y = synthetic(2.38, 0.69, 0.69, 0.001, seed=2)
+    assert np.sum(d == 1) >= 4
+    outer = np.flatnonzero(d == 1)[:2]
+    squeezed = y.copy()
+    squeezed[outer] = np.where(y[outer] > 0, 0.45, -0.45)
+    gain, step_plus, step_minus, offset, rms, dropped = stagefit.fit_within(x, d, squeezed, 0.4)
+    assert dropped == 2
+    assert gain == pytest.approx(2.38, abs=1e-9)
+    assert step_plus == pytest.approx(0.69, abs=1e-9)
+    assert step_minus == pytest.approx(0.69, abs=1e-9)
+    assert offset == pytest.approx(0.001, abs=1e-9)
+    assert rms < 1e-12
+    assert stagefit.fit(x, d, squeezed)[4] > 1e-3
+
+
+def test_fit_within_refuses_too_few_points_in_range():
+    x, d, y = synthetic(2.38, 0.69, 0.69, 0.0)
+    assert stagefit.fit_within(x, d, y, 0.4)[5] == 0
+    squeezed = np.where(d == 1, 0.6, y)
+    with pytest.raises(stagefit.FitError):
+        stagefit.fit_within(x, d, squeezed, 0.4)
+
+
+def test_fit_within_refuses_garbled_input():
+    x, d, y = synthetic(2.38, 0.69, 0.69, 0.0)
+    with pytest.raises(stagefit.FitError):
+        stagefit.fit_within(x, d[:-1], y, 0.4)
+    y[0] = np.nan
+    with pytest.raises(stagefit.FitError):
+        stagefit.fit_within(x, d, y, 0.4)
+
+
+def test_pass_error_takes_the_largest_in_either_order():
+    x = np.array([0.30, -0.30, 0.10, -0.20])
+    y = x + 0.002 + np.array([0.0, -0.003, 0.001, 0.0])
+    assert stagefit.pass_error(x, y, 0.002) == pytest.approx(0.003)
+    assert stagefit.pass_error(x[::-1], y[::-1], 0.002) == pytest.approx(0.003)
+    y = x + 0.002 + np.array([0.0, 0.001, -0.004, 0.0])
+    assert stagefit.pass_error(x, y, 0.002) == pytest.approx(0.004)
+
+
+def test_pass_error_shows_a_stage_that_amplifies():
+    x = np.array([0.30, -0.30])
+    assert stagefit.pass_error(x, x, 0.0) == pytest.approx(0.0)
+    assert stagefit.pass_error(x, 2 * x, 0.0) == pytest.approx(0.30)
+    assert stagefit.pass_error(x, -x, 0.0) == pytest.approx(0.60)
+
+
+def test_pass_error_refuses_garbled_input():
+    with pytest.raises(stagefit.FitError):
+        stagefit.pass_error([0.3, -0.3], [0.3], 0.0)
+    with pytest.raises(stagefit.FitError):
+        stagefit.pass_error([], [], 0.0)
+    with pytest.raises(stagefit.FitError):
+        stagefit.pass_error([0.3, -0.3], [0.3, np.nan], 0.0)
 
 
 def test_backend_values_give_design_steps():
