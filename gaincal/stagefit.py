@@ -6,14 +6,12 @@ STAGES = 6
 GAIN = 2.4
 STEP = 1.4
 CAL_INPUT = 0.7 / GAIN
+PASS = 2
+ACTIVE = ((1, 2, 3), (4, 5, 6), (1, 3, 5), (2, 4, 6))
 
 
 class FitError(ValueError):
     pass
-
-
-PASS = 2
-ACTIVE = ((1, 2, 3), (4, 5, 6), (1, 3, 5), (2, 4, 6))
 
 
 def ideal_residue(x, d):

@@ -94,7 +94,7 @@ def and_or_invert(sheet, x, y, groups, out, sizes):
         top = out
         for index, gate in enumerate(group):
             bottom = "vss" if index == len(group) - 1 else f"{out}_{column + 1}_{index + 1}"
-            sheet.mos("nfet_01v8", x + 450 * column, y + 60 + 80 * index, top, gate, bottom, "vss", **sizes["n"],
+            sheet.mos("nfet_01v8", x + 300 * column, y + 60 + 80 * index, top, gate, bottom, "vss", **sizes["n"],
                       note=NOTES["aoi_n"])
             top = bottom
 
