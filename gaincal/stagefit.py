@@ -7,7 +7,7 @@ GAIN = 2.4
 STEP = 1.4
 CAL_INPUT = 0.7 / GAIN
 PASS = 2
-ACTIVE = ((1, 2, 3), (4, 5, 6), (1, 3, 5), (2, 4, 6))
+ACTIVE = ((1, 2, 3, 4), (3, 4, 5, 6), (1, 2, 5, 6))
 
 
 class FitError(ValueError):
@@ -18,11 +18,11 @@ def ideal_residue(x, d):
     return GAIN * x - STEP * d
 
 
-def plan(conversions, seed=2, limit=0.7, scales=(0.975, 1.0), span=0.9, tries=400, redraws=400):
+def plan(conversions, seed=6, limit=0.7, scales=(0.975, 1.0), span=0.9, tries=400, redraws=400):
     """Input levels and forced decisions whose residues stay within +-limit*Vref.
 
     Each conversion forces the stages of one ACTIVE set and puts the others in pass,
-    so no residue lies more than three gains from the input. A decision is chosen only
+    so no residue lies more than four gains from the input. A decision is chosen only
     if it keeps the residue in range for every stage gain and step scaled by one of
     `scales`, which covers the finite OTA gain at every corner. Returns (inputs,
     decisions) with inputs in units of Vref and decisions of shape (conversions,

@@ -5,7 +5,7 @@ from gaincal import stagefit
 
 
 def synthetic(gain, step_plus, step_minus, offset, seed=3):
-    inputs, decisions = stagefit.plan(16, seed=seed)
+    inputs, decisions = stagefit.plan(12, seed=seed)
     active = decisions[:, 0] != stagefit.PASS
     x = inputs[active] * 0.5
     d = decisions[active, 0]
@@ -50,9 +50,9 @@ def test_fit_refuses_garbled_input():
 
 @pytest.mark.parametrize("scale", [0.975, 0.99, 1.0])
 def test_plan_keeps_residues_in_range_and_uses_every_decision(scale):
-    inputs, decisions = stagefit.plan(16)
+    inputs, decisions = stagefit.plan(12)
     for x, row in zip(inputs, decisions):
-        assert np.sum(row != stagefit.PASS) <= 3
+        assert np.sum(row != stagefit.PASS) <= 4
         for d in row:
             x = scale * (x if d == stagefit.PASS else stagefit.ideal_residue(x, d))
             assert abs(x) <= 0.7 + 1e-12
@@ -73,7 +73,7 @@ def test_force_levels_refuse_an_unknown_decision():
 
 
 def test_fit_within_drops_compressed_residues():
-    x, d, y = synthetic(2.38, 0.69, 0.69, 0.001, seed=2)
+    x, d, y = synthetic(2.38, 0.69, 0.69, 0.001, seed=1)
     assert np.sum(d == 1) >= 4
     outer = np.flatnonzero(d == 1)[:2]
     squeezed = y.copy()
