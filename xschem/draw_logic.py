@@ -43,8 +43,8 @@ NOTES = dict(
     driver_n="true fall under 0.25 ns",
     decode_p="minimum, settles early in smp and holds through amp",
     decode_n="minimum, settles early in smp and holds through amp",
-    aoi_p="two in series, so twice the nand3 width",
-    aoi_n="series three as the nand3, fall under 0.25 ns",
+    aoi_p="two in series, so twice the nand3 width, rise as dp_b",
+    aoi_n="series three sized as the nand3, fall as dp_b",
 )
 
 
