@@ -43,8 +43,8 @@ NOTES = dict(
     driver_n="true fall under 0.25 ns",
     decode_p="minimum, settles early in smp and holds through amp",
     decode_n="minimum, settles early in smp and holds through amp",
-    aoi_p="two in series, so twice the nand3 width, rise as dp_b",
-    aoi_n="series three sized as the nand3, fall as dp_b",
+    aoi_p="two in series, so twice the nand3 width",
+    aoi_n="series three sized as the nand3",
 )
 
 
@@ -116,27 +116,25 @@ def draw_stage_logic():
                                      ("cal_en", "cal"), ("cal_sign", "sign"))):
         latch(sheet, -100, row * 260, d, stem)
 
-    sheet.text(-100, 1300, "forced decision and pass, from the latched force code", 0.25)
-    nor(sheet, -100, 1500, ("fdh_qb", "fdl_qb"), "forced_h", DECODE, "decode")
-    nand(sheet, 300, 1500, ("fdh_qb", "fdl_qb"), "forced_l", DECODE, "decode")
-    nand(sheet, 700, 1500, ("fe_q", "fdh_q", "fdl_qb"), "pass_b", DECODE, "decode")
-    inverter(sheet, 1200, 1500, "pass_b", "pass", DECODE, "decode")
-    nor(sheet, -100, 1900, ("cal_qb", "pass"), "calibrating", DECODE, "decode")
-    sheet.text(-100, 2150, "force_dh high with force_dl low is pass: cs samples vcm and d = 0, overriding cal_en", 0.15)
+    sheet.text(-100, 1300, "pass, from the latched force code", 0.25)
+    nand(sheet, -100, 1500, ("fe_q", "fdh_q", "fdl_qb"), "pass_b", DECODE, "decode")
+    inverter(sheet, 400, 1500, "pass_b", "pass", DECODE, "decode")
+    nor(sheet, 700, 1500, ("cal_qb", "pass"), "calibrating", DECODE, "decode")
+    sheet.text(-100, 1750, "force_dh high with force_dl low is pass: dz holds cs on vcm and dp, dn and smpi stay open, overriding cal_en", 0.15)
 
     sheet.text(1100, -160, "decision with force override", 0.25)
-    transmission_gate(sheet, 1100, 0, "forced_h", "eh", "fe_q", "fe_qb", SELECT, "select")
+    transmission_gate(sheet, 1100, 0, "fdh_q", "eh", "fe_q", "fe_qb", SELECT, "select")
     transmission_gate(sheet, 1100, 120, "hi", "eh", "fe_qb", "fe_q", SELECT, "select")
-    transmission_gate(sheet, 1100, 300, "forced_l", "el", "fe_q", "fe_qb", SELECT, "select")
+    transmission_gate(sheet, 1100, 300, "fdl_q", "el", "fe_q", "fe_qb", SELECT, "select")
     transmission_gate(sheet, 1100, 420, "lo", "el", "fe_qb", "fe_q", SELECT, "select")
     inverter(sheet, 1100, 640, "eh", "eh_b", SPLIT, "split")
     inverter(sheet, 1300, 640, "el", "el_b", SPLIT, "split")
 
     sheet.text(1600, -160, "switch enables, complements straight from the gate", 0.25)
     enables = (
-        (("amp", "eh"), "dp"),
-        (("amp", "el_b"), "dn"),
-        ((("amp", "el", "eh_b"), ("smp", "pass")), "dz"),
+        (("amp", "eh", "pass_b"), "dp"),
+        (("amp", "el_b", "pass_b"), "dn"),
+        ((("amp", "el", "eh_b"), ("pass",)), "dz"),
         (("smp", "cal_qb", "pass_b"), "smpi"),
         (("smp", "calibrating", "sign_qb"), "scp"),
         (("smp", "calibrating", "sign_q"), "scn"),
