@@ -139,3 +139,111 @@ They are numbered apart from the other findings.
        common mode in calibration within 10 mV of normal sampling. The chain
        bench (row cm_error) holds the output common mode of three stages
        within 20 mV for input common modes of 0.80 to 0.92 V.
+
+Review of the first whole converter
+-----------------------------------
+
+The converter as it first landed (every transistor row met on the schematic
+at the four corners) was read by one reviewer who had no part in it. The
+reviewer read the netlists, benches, scripts and one clean-clone run's
+output, and simulated nothing. The numbers follow that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - No setting made Cs sample VCM, so the stages in front of the one being
+       calibrated could not be neutralised, and a 2 mV OTA offset in stage 1
+       reached stage 6 as about 0.21 V.
+     - serious
+     - A pass state in stage_logic on the free force code (force_en = 1,
+       force_dh = 1, force_dl = 0). It holds dz closed for the whole
+       conversion and blocks dp, dn and smpi, so the stage passes its input
+       with a gain of 1 and adds its offset. Pass overrides calibration.
+       The sequencer that uses it comes with the model and is listed in
+       signoff/pending (calibration_offset_range).
+     - Row pass_error on the adc bench's stage bench at every corner: every
+       stage in pass at plus and minus 0.3 V, and each stage passed while
+       others are forced.
+   * - 12
+     - The planted fault of the stage thresholds cannot move a model figure,
+       because no block bench that feeds the model reads the comparators
+       through spice/stage.sp.
+     - serious
+     - The model's block bench will measure the thresholds on an unforced
+       slow ramp through spice/stage.sp.
+     - Open: the model is not built (signoff/pending: model,
+       fault_comparator_taps).
+   * - 13
+     - A model bench built on the whole-converter stage bench would take CI
+       to about 265 CPU minutes.
+     - serious
+     - The model bench will take its parameters from a one-stage block bench.
+     - Open: the model is not built. The README records the CPU time of the
+       adc bench and of the whole CI run.
+   * - 14
+     - The ota bench read the OTA current and the summing-node capacitance
+       through device names, which fail on a flat extracted netlist, and the
+       pfet cascode fault changed only the schematic.
+     - serious
+     - The OTA current is read through a 0 V source in the core's supply and
+       the summing-node capacitance by an AC current injection. The fault
+       patch makes the same slip in the layout script.
+     - ota bench on the extracted core at every corner; fault
+       pfet_cascode_bias (fails ota_gain on the extracted core).
+   * - 15
+     - mdac_core held ideal wire-load capacitors, which LVS refuses, and
+       dropping them would also drop the wire between cores.
+     - serious
+     - mdac_core holds no ideal element. The 20 fF a side between cores is
+       the subcircuit interstage_wire in spice/stage.sp, which the ota and
+       settle benches place too.
+     - lvs of mdac_core; every row on the extracted core.
+   * - 16
+     - The adc bench took every leaf cell but mdac_core from the netlist
+       build, so a second drawn block would never be simulated extracted in
+       the converter.
+     - serious
+     - The adc bench lists all six leaf cells and takes all of them from the
+       netlist that signoff hands it.
+     - convert rows; signoff's note names every cell as simulated from its
+       netlist or its layout.
+   * - 17
+     - Stage 6 at ss_hot fitted its residue to 7.6 mV rms, because the stage
+       bench planned its forced decisions on ideal residues and asked stage 6
+       for residues up to 1.43 Vref.
+     - serious
+     - Each planned conversion forces four stages and passes the others, the
+       plan keeps every residue within 0.7 Vref for stage gains up to 2.5%
+       low, and residues beyond 0.8 Vref are dropped and counted. Stage 6 at
+       ss_hot now fits to 0.022 mV rms on the schematic. The OTA's gain at
+       0.25 V a side, which the plan budgets at 46 dB, is 40.8 dB at ss_hot
+       and stays open (signoff/pending: ota_swing_gain), because residues in
+       conversion stay within about 0.2 V a side.
+     - Row stage_fit_rms (at most 0.5 mV, worst stage) at every corner.
+   * - 18
+     - The estimator case that is an expected failure was not printed by CI.
+     - minor
+     - Listed in signoff/pending as estimator_beside_threshold.
+     - CI prints signoff/pending.
+   * - 19
+     - The common-mode loop was checked only in the amplify phase, and an
+       oscillation of that loop while sampling had been met once.
+     - minor
+     - The ota bench also breaks the common-mode loop in the sampling phase,
+       with the outputs shorted by the output-reset switch.
+     - Row cmfb_pm_sample (at least 45 degrees) at every corner.
+   * - 20
+     - While stage k calibrates, stage k - 1 is loaded by the Cf of stage k
+       alone, and its phase margin falls.
+     - minor
+     - On the schematic it was 57.9 to 61.5 degrees over the corners, so it
+       became a row. The extracted core's heavier load and the longer nfet
+       cascode bring it to 60.8 to 66.5 degrees.
+     - Row ota_pm_cal (at least 60 degrees) at every corner.
