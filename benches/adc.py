@@ -84,21 +84,24 @@ def simulate(run, name, text):
 
 
 def stage_bench(run, vdd):
-    """Gain, DAC steps and offset of every stage from forced conversions at dc inputs.
+    """Gain, DAC steps and offset of every stage from unforced conversions at dc inputs.
 
-    Two conversions with every stage in pass follow the planned ones, then two in
-    calibration mode, one for each cal_sign, with the stages alternating d = 0 and
-    the forced d that brings the residue back.
+    Each stage decides with its own comparators, so every residue stays within the
+    range that the stage sees in conversion. Two conversions with every stage in pass
+    follow, then two in calibration mode, one for each cal_sign, with the stages
+    alternating d = 0 and the forced d that brings the residue back.
     """
-    inputs, decisions = stagefit.plan(PLANNED)
+    inputs, _ = stagefit.spread(PLANNED)
     pattern = np.array([0, 1] * (STAGES // 2))
     planned = np.arange(WARMUP, WARMUP + PLANNED)
     passing = planned[-1] + 1 + np.arange(len(PASS_INPUTS))
     calibration = passing[-1] + 1 + np.arange(2)
     conversions = calibration[-1] + 1
     levels = np.concatenate([np.zeros(WARMUP), inputs, PASS_INPUTS, np.zeros(2)]) * VREF
-    forced = np.vstack([np.zeros((WARMUP, STAGES), dtype=int), decisions,
+    forced = np.vstack([np.zeros((WARMUP + PLANNED, STAGES), dtype=int),
                         np.full((len(PASS_INPUTS), STAGES), stagefit.PASS), pattern, -pattern])
+    free = np.zeros(conversions, dtype=bool)
+    free[planned] = True
     calibrating = np.zeros(conversions)
     calibrating[calibration] = 1
     sign = np.zeros(conversions)
@@ -108,7 +111,7 @@ def stage_bench(run, vdd):
     for k in range(1, STAGES + 1):
         times = [(2 * n + k - 1) * HALF - HALF / 2 for n in range(conversions)]
         high, low = stagefit.force_levels(forced[:, k - 1])
-        lines = {"fe": np.ones(conversions), "fh": high, "fl": low, "ce": calibrating, "cs": sign}
+        lines = {"fe": ~free, "fh": high & ~free, "fl": low & ~free, "ce": calibrating, "cs": sign}
         for line in FORCE_LINES:
             body += step_source(f"{line}{k}", f"{line}{k}", list(np.asarray(lines[line], dtype=float) * vdd),
                                 times, 100)
@@ -116,6 +119,7 @@ def stage_bench(run, vdd):
     stop = sample_time(STAGES + 1, conversions - 1) + 2e-9
     nodes = ["vinp", "vinn", "vrefp", "vrefn"] + [f"xadc.o{k}{side}" for k in range(1, STAGES + 1) for side in "pn"]
     nodes += [f"xadc.xs{k}.xcore.sum{side}" for k in range(1, STAGES + 1) for side in "pn"]
+    nodes += [f"{line}{k}" for k in range(1, STAGES + 1) for line in "hl"]
     body += [
         f".save {' '.join(f'v({node})' for node in nodes)}",
         f".tran {MAX_STEP} {stop:.4e}",
@@ -126,7 +130,7 @@ def stage_bench(run, vdd):
         f"wrdata stage_bench.txt {' '.join(f'v({node})' for node in nodes)}",
         ".endc",
     ]
-    simulate(run, "stage_bench", deck("stage bench: forced decisions at dc inputs", body))
+    simulate(run, "stage_bench", deck("stage bench: dc conversions, pass and calibration", body))
 
     wave = waveform.read(run / "stage_bench.txt", [f"v({node})" for node in nodes])
     time = wave["time"]
@@ -152,19 +156,15 @@ def stage_bench(run, vdd):
         settled = np.array([sample_time(k + 1, n) for n in range(conversions)]) - 0.2e-9
         x = differential(*before, taken)
         y = differential(*after, settled)
-        active = planned[forced[planned, k - 1] != stagefit.PASS]
-        *result, dropped = stagefit.fit_within(x[active], forced[active, k - 1], y[active], RANGE * vref)
+        decided = stagefit.read_decisions(read(f"h{k}", settled[planned]), read(f"l{k}", settled[planned]), vdd)
+        *result, dropped = stagefit.fit_within(x[planned], decided, y[planned], RANGE * vref)
         results.append(tuple(result))
-        offset = result[3]
-
-        # pass: the planned conversions that skip this stage, then the two with every stage in pass
-        bypassed = np.concatenate([planned[forced[planned, k - 1] == stagefit.PASS], passing])
-        errors.append(stagefit.pass_error(x[bypassed], y[bypassed], offset))
+        errors.append(stagefit.pass_error(x[passing], y[passing], result[3]))
         report[f"stage{k}_dropped"] = dropped
         report[f"stage{k}_pass_error_mv"] = 1e3 * errors[-1]
         report[f"stage{k}_pass_gain"] = (y[passing[0]] - y[passing[1]]) / (x[passing[0]] - x[passing[1]])
         report[f"stage{k}_out_cm_mv"] = 1e3 * np.max(np.abs(common(*after, settled[WARMUP:]) - VCM))
-        report[f"stage{k}_sum_cm_mv"] = 1e3 * np.mean(common(*summing, settled[active]))
+        report[f"stage{k}_sum_cm_mv"] = 1e3 * np.mean(common(*summing, settled[planned]))
         report[f"stage{k}_sum_cm_cal0_mv"] = 1e3 * common(*summing, settled[calibration[0]])
         report[f"stage{k}_sum_cm_cal1_mv"] = 1e3 * common(*summing, settled[calibration[1]])
     shifts = [abs(report[f"stage{k}_sum_cm_cal{sign}_mv"] - report[f"stage{k}_sum_cm_mv"])

@@ -6,8 +6,8 @@ STAGES = 6
 GAIN = 2.4
 STEP = 1.4
 CAL_INPUT = 0.7 / GAIN
+THRESHOLD = 0.3
 PASS = 2
-ACTIVE = ((1, 2, 3, 4), (3, 4, 5, 6), (1, 2, 5, 6))
 
 
 class FitError(ValueError):
@@ -18,50 +18,39 @@ def ideal_residue(x, d):
     return GAIN * x - STEP * d
 
 
-def plan(conversions, seed=6, limit=0.7, scales=(0.975, 1.0), span=0.9, tries=400, redraws=400):
-    """Input levels and forced decisions whose residues stay within +-limit*Vref.
+def spread(conversions, seed=6, span=0.9, least=3, tries=2000):
+    """Dc inputs whose unforced conversions give every stage each decision at least `least` times.
 
-    Each conversion forces the stages of one ACTIVE set and puts the others in pass,
-    so no residue lies more than four gains from the input. A decision is chosen only
-    if it keeps the residue in range for every stage gain and step scaled by one of
-    `scales`, which covers the finite OTA gain at every corner. Returns (inputs,
-    decisions) with inputs in units of Vref and decisions of shape (conversions,
-    STAGES) holding -1, 0, +1 or PASS.
+    The decisions are those of ideal stages with thresholds at +-THRESHOLD; on transistors
+    each stage's own comparators decide, so its residue stays within range whatever the
+    gain errors and offsets in front of it. Returns (inputs, decisions) with inputs in
+    units of Vref and decisions of shape (conversions, STAGES).
     """
     rng = np.random.default_rng(seed)
-    scales = np.asarray(scales, dtype=float)
-    best, best_score = None, -1
     for _ in range(tries):
-        inputs = np.zeros(conversions)
-        decisions = np.full((conversions, STAGES), PASS)
-        for n in range(conversions):
-            active = ACTIVE[n % len(ACTIVE)]
-            for _ in range(redraws):
-                start = rng.uniform(-span, span)
-                x = np.full(len(scales), start)
-                row = []
-                for k in range(1, STAGES + 1):
-                    if k not in active:
-                        row.append(PASS)
-                        x = scales * x
-                        continue
-                    allowed = [d for d in (-1, 0, 1) if np.all(np.abs(scales * ideal_residue(x, d)) <= limit)]
-                    if not allowed:
-                        break
-                    d = rng.choice(allowed)
-                    row.append(d)
-                    x = scales * ideal_residue(x, d)
-                else:
-                    inputs[n], decisions[n] = start, row
-                    break
-            else:
-                raise FitError(f"no input keeps conversion {n} in range")
-        score = min(np.sum(decisions[:, k] == d) for k in range(STAGES) for d in (-1, 0, 1))
-        if score > best_score:
-            best, best_score = (inputs, decisions), score
-        if score >= 2:
-            break
-    return best
+        inputs = rng.uniform(-span, span, conversions)
+        decisions = np.zeros((conversions, STAGES), dtype=int)
+        x = inputs.copy()
+        for k in range(STAGES):
+            decisions[:, k] = (x > THRESHOLD).astype(int) - (x < -THRESHOLD).astype(int)
+            x = ideal_residue(x, decisions[:, k])
+        if min(np.sum(decisions[:, k] == d) for k in range(STAGES) for d in (-1, 0, 1)) >= least:
+            return inputs, decisions
+    raise FitError(f"no {conversions} inputs give every stage each decision {least} times")
+
+
+def read_decisions(hi, lo, vdd):
+    """Decisions -1, 0, +1 from a stage's latched comparator levels."""
+    hi, lo = np.asarray(hi, dtype=float), np.asarray(lo, dtype=float)
+    if hi.shape != lo.shape or hi.size == 0:
+        raise FitError("comparator levels must be equal-length and not empty")
+    levels = np.concatenate([hi, lo])
+    if not np.all(np.isfinite(levels)) or np.any(np.abs(levels - vdd / 2) < 0.4 * vdd):
+        raise FitError("a comparator output is not at a logic level")
+    high, low = hi > vdd / 2, lo > vdd / 2
+    if np.any(high & ~low):
+        raise FitError("upper comparator set while the lower is clear")
+    return high.astype(int) + low.astype(int) - 1
 
 
 def force_levels(decisions):
