@@ -20,8 +20,6 @@ EDGE = 0.3e-9
 VCM = 0.85
 VREF = 0.5
 WARMUP = 2
-PLANNED = 12
-PASS_INPUTS = (0.6, -0.6)
 RANGE = 0.8
 CONVERSIONS = 32
 MAX_STEP = "5n"
@@ -84,24 +82,20 @@ def simulate(run, name, text):
 
 
 def stage_bench(run, vdd):
-    """Gain, DAC steps and offset of every stage from unforced conversions at dc inputs.
+    """Gain, DAC steps and offset of every stage from forced conversions at dc inputs.
 
-    Each stage decides with its own comparators, so every residue stays within the
-    range that the stage sees in conversion. Two conversions with every stage in pass
-    follow, then two in calibration mode, one for each cal_sign, with the stages
-    alternating d = 0 and the forced d that brings the residue back.
+    Each planned conversion forces two adjacent stages and puts the others in pass,
+    which also gives every stage its pass check. Two conversions in calibration mode
+    follow, one for each cal_sign, with the stages alternating d = 0 and the forced d
+    that brings the residue back.
     """
-    inputs, _ = stagefit.spread(PLANNED)
+    inputs, decisions = stagefit.plan()
     pattern = np.array([0, 1] * (STAGES // 2))
-    planned = np.arange(WARMUP, WARMUP + PLANNED)
-    passing = planned[-1] + 1 + np.arange(len(PASS_INPUTS))
-    calibration = passing[-1] + 1 + np.arange(2)
+    planned = np.arange(WARMUP, WARMUP + len(inputs))
+    calibration = planned[-1] + 1 + np.arange(2)
     conversions = calibration[-1] + 1
-    levels = np.concatenate([np.zeros(WARMUP), inputs, PASS_INPUTS, np.zeros(2)]) * VREF
-    forced = np.vstack([np.zeros((WARMUP + PLANNED, STAGES), dtype=int),
-                        np.full((len(PASS_INPUTS), STAGES), stagefit.PASS), pattern, -pattern])
-    free = np.zeros(conversions, dtype=bool)
-    free[planned] = True
+    levels = np.concatenate([np.zeros(WARMUP), inputs, np.zeros(2)]) * VREF
+    forced = np.vstack([np.zeros((WARMUP, STAGES), dtype=int), decisions, pattern, -pattern])
     calibrating = np.zeros(conversions)
     calibrating[calibration] = 1
     sign = np.zeros(conversions)
@@ -111,7 +105,7 @@ def stage_bench(run, vdd):
     for k in range(1, STAGES + 1):
         times = [(2 * n + k - 1) * HALF - HALF / 2 for n in range(conversions)]
         high, low = stagefit.force_levels(forced[:, k - 1])
-        lines = {"fe": ~free, "fh": high & ~free, "fl": low & ~free, "ce": calibrating, "cs": sign}
+        lines = {"fe": np.ones(conversions), "fh": high, "fl": low, "ce": calibrating, "cs": sign}
         for line in FORCE_LINES:
             body += step_source(f"{line}{k}", f"{line}{k}", list(np.asarray(lines[line], dtype=float) * vdd),
                                 times, 100)
@@ -119,7 +113,6 @@ def stage_bench(run, vdd):
     stop = sample_time(STAGES + 1, conversions - 1) + 2e-9
     nodes = ["vinp", "vinn", "vrefp", "vrefn"] + [f"xadc.o{k}{side}" for k in range(1, STAGES + 1) for side in "pn"]
     nodes += [f"xadc.xs{k}.xcore.sum{side}" for k in range(1, STAGES + 1) for side in "pn"]
-    nodes += [f"{line}{k}" for k in range(1, STAGES + 1) for line in "hl"]
     body += [
         f".save {' '.join(f'v({node})' for node in nodes)}",
         f".tran {MAX_STEP} {stop:.4e}",
@@ -130,7 +123,7 @@ def stage_bench(run, vdd):
         f"wrdata stage_bench.txt {' '.join(f'v({node})' for node in nodes)}",
         ".endc",
     ]
-    simulate(run, "stage_bench", deck("stage bench: dc conversions, pass and calibration", body))
+    simulate(run, "stage_bench", deck("stage bench: forced decisions at dc inputs", body))
 
     wave = waveform.read(run / "stage_bench.txt", [f"v({node})" for node in nodes])
     time = wave["time"]
@@ -156,15 +149,19 @@ def stage_bench(run, vdd):
         settled = np.array([sample_time(k + 1, n) for n in range(conversions)]) - 0.2e-9
         x = differential(*before, taken)
         y = differential(*after, settled)
-        decided = stagefit.read_decisions(read(f"h{k}", settled[planned]), read(f"l{k}", settled[planned]), vdd)
-        *result, dropped = stagefit.fit_within(x[planned], decided, y[planned], RANGE * vref)
+        active = planned[forced[planned, k - 1] != stagefit.PASS]
+        *result, dropped = stagefit.fit_within(x[active], forced[active, k - 1], y[active], RANGE * vref)
         results.append(tuple(result))
-        errors.append(stagefit.pass_error(x[passing], y[passing], result[3]))
+        offset = result[3]
+
+        # pass: the planned conversions that skip this stage
+        bypassed = planned[forced[planned, k - 1] == stagefit.PASS]
+        errors.append(stagefit.pass_error(x[bypassed], y[bypassed], offset))
         report[f"stage{k}_dropped"] = dropped
         report[f"stage{k}_pass_error_mv"] = 1e3 * errors[-1]
-        report[f"stage{k}_pass_gain"] = (y[passing[0]] - y[passing[1]]) / (x[passing[0]] - x[passing[1]])
+        report[f"stage{k}_pass_gain"] = np.polyfit(x[bypassed], y[bypassed], 1)[0]
         report[f"stage{k}_out_cm_mv"] = 1e3 * np.max(np.abs(common(*after, settled[WARMUP:]) - VCM))
-        report[f"stage{k}_sum_cm_mv"] = 1e3 * np.mean(common(*summing, settled[planned]))
+        report[f"stage{k}_sum_cm_mv"] = 1e3 * np.mean(common(*summing, settled[active]))
         report[f"stage{k}_sum_cm_cal0_mv"] = 1e3 * common(*summing, settled[calibration[0]])
         report[f"stage{k}_sum_cm_cal1_mv"] = 1e3 * common(*summing, settled[calibration[1]])
     shifts = [abs(report[f"stage{k}_sum_cm_cal{sign}_mv"] - report[f"stage{k}_sum_cm_mv"])

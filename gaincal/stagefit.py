@@ -6,7 +6,6 @@ STAGES = 6
 GAIN = 2.4
 STEP = 1.4
 CAL_INPUT = 0.7 / GAIN
-THRESHOLD = 0.3
 PASS = 2
 
 
@@ -18,39 +17,44 @@ def ideal_residue(x, d):
     return GAIN * x - STEP * d
 
 
-def spread(conversions, seed=6, span=0.9, least=3, tries=2000):
-    """Dc inputs whose unforced conversions give every stage each decision at least `least` times.
+def plan(per_pair=6, limit=0.75, scales=(0.975, 1.0), offsets=(-0.015, 0.0, 0.015), seed=6, tries=4000):
+    """Input levels and forced decisions, two adjacent stages forced a conversion.
 
-    The decisions are those of ideal stages with thresholds at +-THRESHOLD; on transistors
-    each stage's own comparators decide, so its residue stays within range whatever the
-    gain errors and offsets in front of it. Returns (inputs, decisions) with inputs in
-    units of Vref and decisions of shape (conversions, STAGES).
+    Stages 1 and 2, 3 and 4, 5 and 6 take `per_pair` conversions each, with every
+    other stage in pass, so only two gains lie between the input and any residue. A
+    decision pair is kept only if both residues stay within +-limit for every stage
+    gain scaled by one of `scales` and every stage output offset in `offsets` (units of
+    Vref), so each forced stage sees every decision twice. Returns (inputs, decisions)
+    with inputs in units of Vref and decisions of shape (conversions, STAGES) holding
+    -1, 0, +1 or PASS.
     """
     rng = np.random.default_rng(seed)
-    for _ in range(tries):
-        inputs = rng.uniform(-span, span, conversions)
-        decisions = np.zeros((conversions, STAGES), dtype=int)
-        x = inputs.copy()
-        for k in range(STAGES):
-            decisions[:, k] = (x > THRESHOLD).astype(int) - (x < -THRESHOLD).astype(int)
-            x = ideal_residue(x, decisions[:, k])
-        if min(np.sum(decisions[:, k] == d) for k in range(STAGES) for d in (-1, 0, 1)) >= least:
-            return inputs, decisions
-    raise FitError(f"no {conversions} inputs give every stage each decision {least} times")
-
-
-def read_decisions(hi, lo, vdd):
-    """Decisions -1, 0, +1 from a stage's latched comparator levels."""
-    hi, lo = np.asarray(hi, dtype=float), np.asarray(lo, dtype=float)
-    if hi.shape != lo.shape or hi.size == 0:
-        raise FitError("comparator levels must be equal-length and not empty")
-    levels = np.concatenate([hi, lo])
-    if not np.all(np.isfinite(levels)) or np.any(np.abs(levels - vdd / 2) < 0.4 * vdd):
-        raise FitError("a comparator output is not at a logic level")
-    high, low = hi > vdd / 2, lo > vdd / 2
-    if np.any(high & ~low):
-        raise FitError("upper comparator set while the lower is clear")
-    return high.astype(int) + low.astype(int) - 1
+    cases = np.array([(a, b) for a in scales for b in offsets])
+    combinations = [(-1, 0), (-1, 1), (0, -1), (0, 1), (1, -1), (1, 0)]
+    if per_pair != len(combinations):
+        raise FitError(f"a pair takes {len(combinations)} conversions")
+    inputs, decisions = [], []
+    for first in range(0, STAGES, 2):
+        for pair in combinations:
+            for _ in range(tries):
+                start = rng.uniform(-0.9, 0.9)
+                x = np.full(len(cases), start)
+                fits = True
+                for k in range(STAGES):
+                    d = pair[k - first] if first <= k < first + 2 else None
+                    x = cases[:, 0] * (x if d is None else ideal_residue(x, d)) + cases[:, 1]
+                    if d is not None and np.any(np.abs(x) > limit):
+                        fits = False
+                        break
+                if fits:
+                    break
+            else:
+                raise FitError(f"no input keeps stages {first + 1} and {first + 2} in range at {pair}")
+            row = [PASS] * STAGES
+            row[first:first + 2] = pair
+            inputs.append(start)
+            decisions.append(row)
+    return np.array(inputs), np.array(decisions)
 
 
 def force_levels(decisions):

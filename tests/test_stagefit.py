@@ -5,9 +5,10 @@ from gaincal import stagefit
 
 
 def synthetic(gain, step_plus, step_minus, offset, seed=3):
-    inputs, decisions = stagefit.spread(12, seed=seed)
-    x = inputs * 0.5
-    d = decisions[:, 0]
+    inputs, decisions = stagefit.plan(seed=seed)
+    active = decisions[:, 0] != stagefit.PASS
+    x = inputs[active] * 0.5
+    d = decisions[active, 0]
     y = gain * x - step_plus * (d == 1) + step_minus * (d == -1) + offset
     return x, d, y
 
@@ -47,33 +48,24 @@ def test_fit_refuses_garbled_input():
         stagefit.fit([0.1, 0.2, 0.3], [0, 1], [0.2, 0.4, 0.6])
 
 
-def test_spread_gives_every_stage_each_decision():
-    inputs, decisions = stagefit.spread(12)
-    assert np.all(np.abs(inputs) <= 0.9)
-    x = inputs.copy()
+@pytest.mark.parametrize("scale, offset", [(0.975, -0.015), (0.99, 0.0), (1.0, 0.015)])
+def test_plan_keeps_residues_in_range_and_uses_every_decision(scale, offset):
+    inputs, decisions = stagefit.plan()
+    for x, row in zip(inputs, decisions):
+        forced = np.nonzero(row != stagefit.PASS)[0]
+        assert len(forced) == 2 and forced[1] == forced[0] + 1
+        for d in row:
+            x = scale * (x if d == stagefit.PASS else stagefit.ideal_residue(x, d)) + offset
+            if d != stagefit.PASS:
+                assert abs(x) <= 0.75 + 1e-12
     for k in range(stagefit.STAGES):
-        expected = np.where(x > 0.3, 1, np.where(x < -0.3, -1, 0))
-        assert np.array_equal(decisions[:, k], expected)
         for value in (-1, 0, 1):
-            assert np.sum(decisions[:, k] == value) >= 3
-        x = stagefit.ideal_residue(x, expected)
-        assert np.all(np.abs(x) <= 0.72 + 1e-12)
+            assert np.sum(decisions[:, k] == value) == 2
 
 
-def test_spread_refuses_too_few_conversions():
+def test_plan_refuses_a_pair_count_it_cannot_cover():
     with pytest.raises(stagefit.FitError):
-        stagefit.spread(6, tries=50)
-
-
-def test_read_decisions_decode_each_level_pair():
-    decided = stagefit.read_decisions([1.8, 0.0, 0.02], [1.79, 1.8, 0.0], 1.8)
-    assert list(decided) == [1, 0, -1]
-
-
-@pytest.mark.parametrize("hi, lo", [([0.9], [1.8]), ([1.8], [0.0]), ([np.nan], [1.8]), ([], [])])
-def test_read_decisions_refuse_undecided_or_impossible_levels(hi, lo):
-    with pytest.raises(stagefit.FitError):
-        stagefit.read_decisions(hi, lo, 1.8)
+        stagefit.plan(per_pair=4)
 
 
 def test_force_levels_give_each_code():
@@ -88,7 +80,8 @@ def test_force_levels_refuse_an_unknown_decision():
 
 
 def test_fit_within_drops_compressed_residues():
-    x, d, y = synthetic(2.38, 0.69, 0.69, 0.001, seed=1)
+    runs = [synthetic(2.38, 0.69, 0.69, 0.001, seed=seed) for seed in (1, 2)]
+    x, d, y = (np.concatenate(parts) for parts in zip(*runs))
     assert np.sum(d == 1) >= 4
     outer = np.flatnonzero(d == 1)[:2]
     squeezed = y.copy()
