@@ -219,11 +219,11 @@ output, and simulated nothing. The numbers follow that review.
        bench planned its forced decisions on ideal residues and asked stage 6
        for residues up to 1.43 Vref.
      - serious
-     - Each planned conversion forces four stages and passes the others, the
-       plan keeps every residue within 0.7 Vref for stage gains up to 2.5%
-       low, and residues beyond 0.8 Vref are dropped and counted. Stage 6 at
-       ss_hot now fits to 0.022 mV rms on the schematic. The OTA's gain at
-       0.25 V a side, which the plan budgets at 46 dB, is 40.8 dB at ss_hot
+     - Each planned conversion forces two adjacent stages and passes the
+       others, the plan keeps every residue within 0.75 Vref for stage gains
+       up to 2.5% low and stage offsets of 7.5 mV, and residues beyond
+       0.8 Vref are dropped and counted. The OTA's gain at 0.25 V a side,
+       which the plan budgets at 46 dB, is 40.8 dB at ss_hot on the schematic
        and stays open (signoff/pending: ota_swing_gain), because residues in
        conversion stay within about 0.2 V a side.
      - Row stage_fit_rms (at most 0.5 mV, worst stage) at every corner.
