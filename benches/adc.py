@@ -20,9 +20,13 @@ EDGE = 0.3e-9
 VCM = 0.85
 VREF = 0.5
 WARMUP = 2
+# the common mode takes about five conversions to settle at ss_hot
+STAGE_WARMUP = 6
 RANGE = 0.8
 CONVERSIONS = 32
 MAX_STEP = "5n"
+# klu gave the same time steps and waveforms within 20 uV in about 40% less time; it breaks .noise, which these decks do not run
+SOLVER = ".options klu"
 LATENCY = 5
 SINE_FREQUENCY = 656.25e3
 SINE_AMPLITUDE = 10 ** (-1 / 20) * VREF
@@ -91,11 +95,11 @@ def stage_bench(run, vdd):
     """
     inputs, decisions = stagefit.plan()
     pattern = np.array([0, 1] * (STAGES // 2))
-    planned = np.arange(WARMUP, WARMUP + len(inputs))
+    planned = np.arange(STAGE_WARMUP, STAGE_WARMUP + len(inputs))
     calibration = planned[-1] + 1 + np.arange(2)
     conversions = calibration[-1] + 1
-    levels = np.concatenate([np.zeros(WARMUP), inputs, np.zeros(2)]) * VREF
-    forced = np.vstack([np.zeros((WARMUP, STAGES), dtype=int), decisions, pattern, -pattern])
+    levels = np.concatenate([np.zeros(STAGE_WARMUP), inputs, np.zeros(2)]) * VREF
+    forced = np.vstack([np.zeros((STAGE_WARMUP, STAGES), dtype=int), decisions, pattern, -pattern])
     calibrating = np.zeros(conversions)
     calibrating[calibration] = 1
     sign = np.zeros(conversions)
@@ -115,6 +119,7 @@ def stage_bench(run, vdd):
     nodes += [f"xadc.xs{k}.xcore.sum{side}" for k in range(1, STAGES + 1) for side in "pn"]
     body += [
         f".save {' '.join(f'v({node})' for node in nodes)}",
+        SOLVER,
         f".tran {MAX_STEP} {stop:.4e}",
         ".control",
         "set wr_singlescale",
@@ -160,7 +165,7 @@ def stage_bench(run, vdd):
         report[f"stage{k}_dropped"] = dropped
         report[f"stage{k}_pass_error_mv"] = 1e3 * errors[-1]
         report[f"stage{k}_pass_gain"] = np.polyfit(x[bypassed], y[bypassed], 1)[0]
-        report[f"stage{k}_out_cm_mv"] = 1e3 * np.max(np.abs(common(*after, settled[WARMUP:]) - VCM))
+        report[f"stage{k}_out_cm_mv"] = 1e3 * np.max(np.abs(common(*after, settled[STAGE_WARMUP:]) - VCM))
         report[f"stage{k}_sum_cm_mv"] = 1e3 * np.mean(common(*summing, settled[active]))
         report[f"stage{k}_sum_cm_cal0_mv"] = 1e3 * common(*summing, settled[calibration[0]])
         report[f"stage{k}_sum_cm_cal1_mv"] = 1e3 * common(*summing, settled[calibration[1]])
@@ -246,6 +251,7 @@ def convert(run, registers, vdd):
     probes = ["v(clk)", "v(valid)"] + [f"v(code{bit})" for bit in range(8)] + ["i(vsupply)"]
     body += [
         f".save {' '.join(probes)}",
+        SOLVER,
         f".tran {MAX_STEP} {stop:.4e}",
         ".control",
         "set wr_singlescale",
