@@ -180,9 +180,9 @@ REFERENCE = dict(n=dict(W=4, L=0.15), p=dict(W=8, L=0.35))
 TOP_PLATE = dict(n=dict(W=16, L=0.15, nf=4), p=dict(W=32, L=0.35, nf=8))
 
 
-def transmission_gate(sheet, x, y, a, b, on, off, sizes=SWITCH, note=None):
+def transmission_gate(sheet, x, y, a, b, on, off, sizes=SWITCH, note=None, p_note=None):
     sheet.mos("nfet_01v8_lvt", x, y, a, on, b, "vss", **sizes["n"], note=note)
-    sheet.mos("pfet_01v8_lvt", x + 120, y, b, off, a, "vdd", **sizes["p"])
+    sheet.mos("pfet_01v8_lvt", x + 120, y, b, off, a, "vdd", **sizes["p"], note=p_note)
 
 
 def draw_mdac_core():
@@ -223,6 +223,19 @@ def draw_mdac_core():
         sheet.mos("pfet_01v8_lvt", 600, y, cs_bottom, side["up_b"], "vrefp", "vdd", **REFERENCE["p"], note="to vrefp, ron x cs near 40 ps")
         sheet.mos("nfet_01v8_lvt", 750, y, cs_bottom, side["down"], "vrefn", "vss", **REFERENCE["n"], note="to vrefn")
         transmission_gate(sheet, 900, y, cs_bottom, "vcm", "dz", "dz_b", sizes=REFERENCE, note="to vcm, sized as the reference switches")
+
+        # calibration load
+        load = f"cal{s}"
+        for unit in range(4):
+            sheet.mim(1200 + unit * 80, y - 400, load, "vss",
+                      note="4 x 20 ff, in only while cs samples the taps, holds the pm of the stage in front. "
+                      "the top plate is switched because the bottom plates share the dummies' vss line"
+                      if unit == 0 else None)
+        transmission_gate(sheet, 1200, y - 200, side["vin"], load, "scp", "scp_b",
+                          note="load switch for sign 0, as the input gate, whose ron puts a helpful zero in the load",
+                          p_note="as the input gate")
+        transmission_gate(sheet, 1500, y - 200, side["vin"], load, "scn", "scn_b", note="load switch for sign 1",
+                          p_note="as the input gate")
 
     transmission_gate(sheet, 0, 1100, "outp", "outn", "smp", "smp_b", note="output reset, shorts the ota outputs while sampling")
     sheet.write(HERE / "mdac_core.sch")
