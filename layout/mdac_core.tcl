@@ -277,6 +277,8 @@ proc switches {model side} {
             [plain $m $flip_n cfb$s amp $out] \
             [plain $m $switch_n $vin smp cfb$s] \
             [plain $m $switch_n $vin smpi csb$s] \
+            [plain $m $switch_n cal$s scp $vin] \
+            [plain $m $switch_n cal$s scn $vin] \
             [plain $m $switch_n csb$s scp $high] \
             [plain $m $switch_n csb$s scn $low] \
             [plain $m $reference_n csb$s $down vrefn] \
@@ -287,6 +289,8 @@ proc switches {model side} {
         [plain $m $flip_p $out amp_b cfb$s] \
         [plain $m $switch_p cfb$s smp_b $vin] \
         [plain $m $switch_p csb$s smpi_b $vin] \
+        [plain $m $switch_p cal$s scp_b $vin] \
+        [plain $m $switch_p cal$s scn_b $vin] \
         [plain $m $switch_p $high scp_b csb$s] \
         [plain $m $switch_p $low scn_b csb$s] \
         [plain $m $reference_p csb$s $up_b vrefp] \
@@ -325,8 +329,11 @@ proc row_width {devices} {
     return $width
 }
 
+# the width, which places the trunks and centres the rows, follows the ota rows alone, and the
+# wider switch rows run out under the side trunks. A wider core would lengthen the parallel
+# tracks of each ota output and the opposite summing node, whose coupling feeds back positively.
 set width 0
-foreach {channel body devices} [concat $below $above] {
+foreach {channel body devices} $above {
     set width [expr {max($width, [row_width $devices])}]
 }
 
@@ -382,24 +389,27 @@ proc stack {rows y {split {}}} {
 set y [stack $below 0 {switch_n switch_p}]
 
 # capacitor array: a = cs p, b = cf p, c = cs n, d = cf n, each centroid on the middle
-# unit; the middle unit and the outer ring are dummies. Each group keeps to three columns
-# and the lower rows where it can, which keeps its bottom-plate lines short.
+# unit, and e and f the calibration loads of p and n. The middle unit and the rest of the
+# outer ring are dummies. Each group keeps to three columns and the lower rows where it can,
+# which keeps its bottom-plate lines short. The loads take the bottom row, whose top plates
+# drop straight to the switch channel. The unit above the bottom-left corner joins them
+# because no summing track crosses the left end of the lowest gap.
 set pattern {
     .......
     .addab.
     .acbcc.
     .ac.cb.
     .bcdda.
-    .bcdaa.
-    .......
+    ebcdaa.
+    eeeffff
 }
-set plates {a {sump csbp} b {sump cfbp} c {sumn csbn} d {sumn cfbn} . {vss vss}}
+set plates {a {sump csbp} b {sump cfbp} c {sumn csbn} d {sumn cfbn} e {calp vss} f {caln vss} . {vss vss}}
 set bottoms {csbp cfbp csbn cfbn vss}
 set array_x [expr {$width / 2.0 - 3 * $unit_x - 1.0}]
 set array_y [expr {$y + 6.0}]
 set drop [expr {$array_y - $unit_y / 2.0}]
 lassign [dict get $channels switch_p] base nets
-foreach net $bottoms {
+foreach net [concat $bottoms calp caln] {
     if {$net ni $nets} {
         lappend nets $net
     }
@@ -419,7 +429,6 @@ for {set row_index 0} {$row_index < [llength $lines]} {incr row_index} {
         box [um $ux] [um $uy] [um $ux] [um $uy]
         getcell $capacitor child 0 0 parent [um $ux] [um $uy]
 
-        # bottom plate to its line in the gap on the right
         # bottom plate to its line in the gap on the right, which drops on metal4 to the
         # switch channel below the array, clear of the switches' own straps
         set lx [expr {$ux + 2.88 + [lsearch $bottoms $bottom] * 0.75}]
@@ -432,6 +441,11 @@ for {set row_index 0} {$row_index < [llength $lines]} {incr row_index} {
         tap switch_p $bottom $lx $drop metal4
 
         # top plate to the track above or below; dummies shorted
+        if {$top in {calp caln}} {
+            rect metal4 [expr {$ux - 0.93}] $drop [expr {$ux - 0.53}] $uy
+            tap switch_p $top [expr {$ux - 0.73}] $drop metal4
+            continue
+        }
         if {$top eq "vss"} {
             rect metal4 [expr {$ux + 0.4}] [expr {$uy - 0.2}] [expr {$ux + 2.0}] [expr {$uy + 0.2}]
             continue
@@ -459,7 +473,7 @@ set trunk_x [dict create]
 
 # a bottom-plate net carries on down one of its own drops from the array to the lower switch
 # row, the drop nearest that row's switches, in place of a trunk at the side
-foreach net [lrange $bottoms 0 3] {
+foreach net [concat [lrange $bottoms 0 3] calp caln] {
     set drops {}
     set below_x {}
     foreach item $taps {
