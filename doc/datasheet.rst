@@ -43,7 +43,43 @@ code appears after clk edge n+5.
 
 In calibration mode a stage's Cs samples the ladder taps at VCM + 125 mV and
 VCM - 125 mV (swapped by cal_sign) while Cf samples the stage input. The
-calibration input therefore keeps the common mode at VCM.
+calibration input therefore keeps the common mode at VCM. Because the stage
+in front then sees only Cf, each core switches a load of four capacitor
+units a side onto its input while Cs samples the taps, which keeps the
+phase margin of the stage in front above 60 degrees.
+
+A stage can also be set to pass. Cs then samples VCM and the stage forces
+d = 0, so it passes its input with a gain of 1 and adds only its offset.
+Calibration puts the stages in front of the one being measured in pass, so
+that their offsets are not amplified into its range.
+
+.. list-table:: Stage force codes (latched while the stage samples)
+   :header-rows: 1
+
+   * - force_en
+     - force_dh
+     - force_dl
+     - Stage
+   * - 0
+     - x
+     - x
+     - converts, d from its comparators
+   * - 1
+     - 0
+     - 0
+     - d = -1
+   * - 1
+     - 0
+     - 1
+     - d = 0
+   * - 1
+     - 1
+     - 1
+     - d = +1
+   * - 1
+     - 1
+     - 0
+     - pass, overrides cal_en
 
 Pins
 ----
