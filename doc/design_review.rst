@@ -244,6 +244,8 @@ output, and simulated nothing. The numbers follow that review.
        alone, and its phase margin falls.
      - minor
      - On the schematic it was 57.9 to 61.5 degrees over the corners, so it
-       became a row. The extracted core's heavier load and the longer nfet
-       cascode bring it to 60.8 to 66.5 degrees.
+       became a row. Each core now switches four capacitor units a side onto
+       its input while its Cs samples the taps (closed by scp or scn, so no
+       port is added). With the extracted core it is 67.2 to 71.6 degrees
+       over the corners and 66.9 at the worst crossing.
      - Row ota_pm_cal (at least 60 degrees) at every corner.
