@@ -27,7 +27,7 @@ about 9.5 raw bits, which the engine scales to 8.
 
 The figures below are printed by the whole `signoff run` of each
 configuration inside `make check`, run by .ci/run on a clean clone on
-CI_DATE. mdac_core, the core of every stage (OTA, capacitors and switches),
+2026-12-25. mdac_core, the core of every stage (OTA, capacitors and switches),
 is simulated as extracted from its drawn layout (capacitance only) in every
 bench that uses it, and the other leaf cells (comparator, stage_logic, bias,
 ref_ladder, clock_driver) from their xschem schematics, with junction areas
@@ -35,7 +35,25 @@ and the 20 fF a side of wire between stages. signoff labels such a row
 "met on the schematic", because not every cell under it is drawn. The
 real-number model is not built, so no figure comes from it.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| convert_tt, convert: sine-fit rms error, 32 calibrated conversions, -1 dBFS 656.25 kHz (adc) | at most 0.5 LSB | 0.2979 | 0.3054 | 0.2957 | 0.3052 |
+| power: vdd supply power while converting (adc; the ladder is fed from the external references and not counted), judged at tt | at most 14 mW | 2.077 | 1.808 | 1.835 | 2.429 |
+| settle: stage 1 to 0.1% of a full-scale residue step (settle) | at most 55 ns | 15.56 | 17.16 | 25.57 | 18.39 |
+| ota_gain: OTA DC gain, loaded by the next stage (ota) | at least 50 dB | 57.42 | 56.46 | 54.49 | 57.62 |
+| ota_pm: differential loop phase margin (ota) | 60 to 75 deg | 73.37 | 72.46 | 73.95 | 73.9 |
+| cmfb_pm: common-mode loop phase margin (ota) | at least 45 deg | 80.01 | 82.24 | 80.9 | 80.37 |
+| startup: bias and OTA common mode settled after the supply ramp (startup) | at most 10 us | 0.163 | 0.198 | 0.177 | 0.128 |
+| comp_offset: comparator offset sigma, 30 fixed-seed mismatch samples (comp) | at most 15 mV | 8.054 | 8.53 * | 8.63 * | 7.90 * |
+| cmfb_pm_sample: common-mode loop phase margin while sampling, outputs shorted (ota) | at least 45 deg | 58.6 | 53.63 | 56.37 | 61.64 |
+| ota_pm_cal: differential loop phase margin, next stage in calibration sampling (ota) | at least 60 deg | 70.63 | 67.24 | 70.33 | 71.58 |
+| ota_offset: OTA input offset sigma of one stage, 30 fixed-seed mismatch samples (ota_offset) | at most 3.19 mV | 2.011 | - | - | - |
+| cal_cm_shift: summing-node common mode, calibration against normal sampling (adc) | at most 10 mV | 3.145 | 1.722 | 2.76 | 4.826 |
+| pass_error: residue of a stage in pass against its input, less its offset (adc) | at most 5 mV | 0.6182 | 1.011 | 2.062 | 0.8518 |
+| stage_fit_rms: worst stage's residue fit rms within 0.8 Vref (adc) | at most 0.5 mV | 0.05302 | 0.04528 | 0.1868 | 0.1432 |
+| review_flash_errors: misread flash codes, stage 6 with the flash (review_flash) | at most 0 | 0 | 0 | 0 | 0 |
+| review_force_error: stage 2 residue with force_d toggled mid-phase (review_force) | at most 0.1 % | 0.0468 | 0 | 0.0001 | 0.0008 |
+| cm_error: output common mode of three chained stages (chain) | at most 20 mV | 10.01 | 17.32 | 7.98 | 14.44 |
 
 \* The whole run judges the mismatch rows (comp_offset, ota_offset) at tt
 alone, as the specification's mismatch rows are. The comparator's other
@@ -44,13 +62,14 @@ writes doc/comp_corners.rst with each worst sample's margin inside the
 redundancy window.
 
 mdac_core's own configuration (signoff/mdac_core.toml, kind analog) ends in
-MDAC_VERDICT: DRC finds no error in the kit's KLayout deck or in Magic's full
-rules, LVS matches its MDAC_DEVICES devices and 36 ports, and its planted
+SIGNOFF PASS: DRC finds no error in the kit's KLayout deck or in Magic's full
+rules, LVS matches its 122 schematic devices and 36 ports, and its planted
 capacitor_via fault (a missing via in the capacitor array) is caught by LVS.
 
 | Row (mdac_core alone) | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-MDAC_TABLE
+| input_capacitance: capacitance at inp / inn while the core samples, fF (mdac_core_input) | at most 590 fF | 504 / 511 | 528 / 535 | 554 / 561 | 466 / 472 |
+| core_area: area of the drawn core, um2 | at most 15000 um2 | 13988 | - | - | - |
 
 review_flash also saw all four flash codes, in order, at every corner (rows
 review_flash_codes and review_flash_monotonic). The power figures at the
@@ -64,7 +83,14 @@ Each block's shortest bench was also run once at five crossings of the
 specification's ranges (`make crossings`, mdac_core extracted). Every row was
 met there. The thinnest margins were ota_pm at 74.58 degrees (fast, 85 C,
 1.62 V, passives high) and cm_error at 18.38 mV (slow, -20 C, 1.62 V,
-passives low). doc/crossings.rst gives every figure.
+passives low). doc/crossings.rst gives every figure. At the locked corners
+the thinnest are ota_pm at ss_hot (1.05 degrees under its maximum) and
+cm_error at ss_cold (2.7 mV under its limit).
+
+ota_offset is 2.01 mV on the extracted core, against 3.19 mV on the
+schematic (`signoff sim signoff/gaincal.toml ota_offset --corner tt`, before
+the calibration load was added). The extracted netlist gives every finger its
+own mismatch draw, but why the two differ was not investigated.
 
 Not met, and listed in signoff/pending:
 
@@ -86,7 +112,16 @@ Not met, and listed in signoff/pending:
 
 Run times on this machine (eight cores):
 
-RUN_TIMES
+- The whole of .ci/run on a clean clone, with nothing else running: 19 min
+  42 s of wall time and 139 CPU minutes (8,292 s user, 51 s system). A
+  2-core machine would need about 70 minutes of its 120.
+- The adc bench, inside that run with up to eight simulations sharing the
+  eight cores: 14.8 to 16.4 min of wall time a corner (tt 16.2). ngspice runs
+  on one thread, so each corner took at most that much CPU time, under the
+  18-minute budget for the extracted cores. About 4.5 minutes of it is the
+  stage bench and the rest the 32 conversions. The KLU solver gave the same
+  time steps and waveforms within 20 uV in about 40% less time than the
+  default solver, and is used in both simulations.
 
 ## Commands
 
