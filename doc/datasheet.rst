@@ -9,11 +9,12 @@ residue. A foreground calibration engine in SystemVerilog corrects each
 stage's interstage gain and DAC step, which fall short of their design values
 because the OTA has a single gain stage.
 
-Every figure in this sheet comes from the schematic netlists (xschem leaf
-cells with junction areas and estimated wire loads) simulated in ngspice,
-unless it says otherwise. No layout has been drawn yet, so no figure comes
-from an extracted netlist, and the model-based figures of the specification
-are not available yet.
+Every figure in this sheet comes from ngspice with mdac_core (the OTA,
+capacitors and switches of each stage) extracted from its drawn layout, and
+the other leaf cells from their xschem schematics with junction areas and
+the estimated wire between stages, unless it says otherwise. The model-based
+figures of the specification are not available yet, because the real-number
+model is not built.
 
 Operation
 ---------
@@ -153,11 +154,11 @@ registers are not valid during a load.
 Performance
 -----------
 
-Figures from the schematic netlists in ngspice, printed by the whole
-``signoff run`` inside ``make check`` (.ci/run on a clean clone,
-2026-12-25). Corners: tt at 1.8 V and 27 C; ss at 1.62 V and -20 C
-(ss_cold) and 85 C (ss_hot), with high resistors and capacitors; ff at
-1.98 V and 85 C (ff_hot), with low resistors and capacitors.
+Figures printed by the whole ``signoff run`` inside ``make check`` (.ci/run
+on a clean clone, 2026-12-25), mdac_core extracted. Corners: tt at 1.8 V and
+27 C; ss at 1.62 V and -20 C (ss_cold) and 85 C (ss_hot), with high
+resistors and capacitors; ff at 1.98 V and 85 C (ff_hot), with low resistors
+and capacitors.
 
 .. list-table::
    :header-rows: 1
@@ -169,53 +170,73 @@ Figures from the schematic netlists in ngspice, printed by the whole
      - Limit
    * - Sine-fit rms error
      - 32 calibrated conversions, -1 dBFS, 656.25 kHz, 7 MS/s
-     - 0.307 LSB
-     - 0.307 LSB (tt); 0.261 to 0.307 over the corners
+     - 0.298 LSB
+     - 0.305 LSB (ss_cold)
      - at most 0.5 LSB
    * - Supply power
      - converting; the vdd supply of the stages, flash, bias and clock drivers
-     - 2.05 mW
-     - 2.39 mW (ff_hot)
+     - 2.08 mW
+     - 2.43 mW (ff_hot)
      - at most 14 mW at tt
    * - Stage 1 settling to 0.1%
      - full-scale residue step, loaded by stage 2
-     - 7.9 ns
-     - 16.3 ns (ss_hot)
+     - 15.6 ns
+     - 25.6 ns (ss_hot)
      - at most 55 ns
    * - OTA DC gain
      - amplify phase, loaded by the next stage
-     - 57.7 dB
+     - 57.4 dB
      - 54.5 dB (ss_hot)
      - at least 50 dB
    * - Differential loop phase margin
      - amplify phase
-     - 70.5 deg
-     - 70.3 to 73.1 deg
+     - 73.4 deg
+     - 72.5 to 74.0 deg
      - 60 to 75 deg
+   * - Differential loop phase margin
+     - next stage in calibration sampling
+     - 70.6 deg
+     - 67.2 deg (ss_cold)
+     - at least 60 deg (project row)
    * - Common-mode loop phase margin
-     -
-     - 79.7 deg
-     - 79.7 deg (tt)
+     - amplify phase
+     - 80.0 deg
+     - 80.0 deg (tt)
      - at least 45 deg
+   * - Common-mode loop phase margin
+     - sampling phase, outputs shorted
+     - 58.6 deg
+     - 53.6 deg (ss_cold)
+     - at least 45 deg (project row)
    * - Start-up
      - bias and OTA common mode settled after the supply ramp
-     - 0.13 us
-     - 0.17 us (ss_cold)
+     - 0.16 us
+     - 0.20 us (ss_cold)
      - at most 10 us
    * - Comparator offset, sigma
-     - 30 fixed-seed mismatch samples, untrimmed
+     - 30 fixed-seed mismatch samples, untrimmed, schematic
      - 8.05 mV
-     - 8.63 mV (ss_hot, from ``signoff sim`` of the comp bench)
+     - 8.63 mV (ss_hot, ``make comp-corners``)
      - at most 15 mV
+   * - OTA input offset, sigma
+     - one stage, 30 fixed-seed mismatch samples
+     - 2.01 mV
+     - judged at tt
+     - at most 3.19 mV (project row)
+   * - Stage in pass, residue less input and offset
+     - every stage, stage bench
+     - 0.62 mV
+     - 2.06 mV (ss_hot)
+     - at most 5 mV (project row)
    * - Output common-mode error
      - three chained stages, input common mode 0.80 to 0.92 V
-     - 8.6 mV
-     - 10.7 mV (ff_hot)
+     - 10.0 mV
+     - 17.3 mV (ss_cold)
      - at most 20 mV (project row)
    * - Summing-node common mode, calibration against normal sampling
      - stages 1 to 6, either cal_sign
-     - 2.0 mV
-     - 6.2 mV (ss_hot)
+     - 3.1 mV
+     - 4.8 mV (ff_hot)
      - at most 10 mV (project row)
 
 The power figure is the average current of the vdd supply times its voltage
@@ -228,19 +249,123 @@ is not built yet, so this sheet gives no SNDR, DNL or ENOB.
 .. figure:: img/codes_tt.png
 
    32 conversions at tt with the three-parameter sine fit, and the error of
-   each code against the fit (adc bench, schematic).
+   each code against the fit (adc bench, mdac_core extracted).
 
 .. figure:: img/loop_gain.png
 
    Differential loop gain of stage 1 in the amplify phase at the four corners
-   (ota bench, schematic).
+   (ota bench, mdac_core extracted).
 
 .. figure:: img/settle.png
 
    Stage 1 residue step, loaded by stage 2, at the four corners (settle
-   bench, schematic).
+   bench, mdac_core extracted).
 
 The plots are written by doc/plots.py from the run folders of that run.
+
+Layout of mdac_core
+-------------------
+
+mdac_core is drawn by layout/mdac_core.tcl, one Magic script that places the
+kit's device generators and wires them on straight tracks. The switch rows
+sit at the bottom, the capacitor array in the middle and the OTA at the top,
+with the top-plate switches at the ends of the input pair's row. The 24
+capacitor units form a common-centroid array of 7 by 7 units in which every
+group's centroid falls on the middle unit. The ring around them holds the
+eight units of the calibration load and the dummies. The input pair is one
+interdigitated device of 34 fingers with a dummy finger at each end. The
+core measures 13,988 um2, passes DRC in the kit's KLayout deck and in Magic's
+full rules, and matches its schematic in LVS.
+
+.. figure:: img/mdac_core_layout.png
+
+   mdac_core as drawn (doc/layout_plot.py).
+
+The table compares the schematic (``signoff sim ... --schematic`` of the ota
+and settle benches, which holds no wire inside the core) with the extracted
+core (the CI run above).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - OTA DC gain, dB (schematic / extracted)
+     - 57.6 / 57.4
+     - 56.4 / 56.5
+     - 54.3 / 54.5
+     - 57.9 / 57.6
+   * - Loop crossover, MHz
+     - 83.5 / 53.7
+     - 92.4 / 60.4
+     - 69.7 / 46.9
+     - 78.0 / 48.5
+   * - Phase margin, deg
+     - 65.9 / 73.4
+     - 68.1 / 72.5
+     - 68.8 / 74.0
+     - 65.7 / 73.9
+   * - Feedback factor
+     - 0.282 / 0.244
+     - 0.296 / 0.260
+     - 0.297 / 0.261
+     - 0.266 / 0.227
+   * - Summing-node capacitance, fF
+     - 114 / 178
+     - 115 / 178
+     - 114 / 176
+     - 113 / 177
+   * - Settling to 0.1%, ns
+     - 10.1 / 15.6
+     - 10.5 / 17.2
+     - 17.4 / 25.6
+     - 11.0 / 18.4
+
+The nfet cascode was lengthened to centre the phase margin on the extracted
+load, so the schematic now sits lower in the window. The crossover of the
+extracted core lies below the 80 MHz that the plan budgets, which costs
+settling time but leaves more than half of the 55 ns.
+
+Wiring capacitance of the extracted core, per net (total, and the part to
+vss), in fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Total
+     - To vss
+   * - sump, sumn (summing nodes)
+     - 67.4, 65.4
+     - 21.0, 20.2
+   * - outp, outn
+     - 36.2, 36.3
+     - 9.2, 9.3
+   * - csbp, csbn (Cs bottom plates)
+     - 71.7, 71.8
+     - 15.5, 15.6
+   * - cfbp, cfbn (Cf bottom plates)
+     - 52.2, 48.2
+     - 10.8, 15.3
+   * - inp, inn
+     - 35.7, 37.2
+     - 3.9, 4.8
+   * - vcmi
+     - 57.0
+     - 4.8
+   * - yp, yn (input pair drains)
+     - 43.1, 43.4
+     - 7.7, 12.9
+   * - tail, cmfb
+     - 60.4, 57.9
+     - 4.6, 10.9
+
+The figures include the extraction of each capacitor unit's own fringe
+(about 1 fF between its plates and 1 fF from the bottom plate to the
+substrate). The whole core carries 1,178 fF of wiring.
 
 Changes from the reference design
 ---------------------------------

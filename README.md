@@ -89,8 +89,9 @@ cm_error at ss_cold (2.7 mV under its limit).
 
 ota_offset is 2.01 mV on the extracted core, against 3.19 mV on the
 schematic (`signoff sim signoff/gaincal.toml ota_offset --corner tt`, before
-the calibration load was added). The extracted netlist gives every finger its
-own mismatch draw, but why the two differ was not investigated.
+the nfet cascode was lengthened and the calibration load added). The
+extracted netlist gives every finger its own mismatch draw, but why the two
+differ was not investigated.
 
 Not met, and listed in signoff/pending:
 
