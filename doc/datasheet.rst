@@ -385,7 +385,7 @@ bias and triode-transistor common-mode feedback at 3.3 V.
        swing a side at 1.62 V.
    * - Input pair on nfet_01v8_lvt, pfet loads and cascodes on pfet_01v8_lvt
      - The standard-threshold devices leave no headroom at 1.62 V.
-   * - Lengths above minimum (input 0.4 um, nfet cascode 2.2 um, pfet load 1 um)
+   * - Lengths above minimum (input 0.4 um, nfet cascode 2.6 um, pfet load 1 um)
      - A single stage must reach about 55 dB; the report's minimum lengths gave
        about 43 dB.
    * - Phase margin 60 to 75 degrees, set by the nfet cascode's size against the
@@ -400,5 +400,9 @@ bias and triode-transistor common-mode feedback at 3.3 V.
      - The models bin on total width, so scaled replicas missed by 20%.
    * - Load of about 360 fF a side instead of 1 to 5 pF
      - The load is the next stage's capacitors and comparators.
+   * - A switched load of four capacitor units a side on each stage's input
+     - While a stage calibrates, its Cs samples the ladder taps and the stage
+       in front sees Cf alone. The load holds that stage's phase margin
+       above 60 degrees.
    * - Remaining gain error corrected by the calibration engine
      - A second gain stage would cost headroom, power and stability margin.
