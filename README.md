@@ -115,7 +115,10 @@ Run times on this machine (eight cores):
 
 - The whole of .ci/run on a clean clone, with nothing else running: 19 min
   42 s of wall time and 139 CPU minutes (8,292 s user, 51 s system). A
-  2-core machine would need about 70 minutes of its 120.
+  second clean run, on the commit whose only later changes are to the
+  README, the datasheet and signoff/pending, took 20 min 21 s and 147 CPU
+  minutes and printed the same figures. A 2-core machine would need about
+  75 minutes of its 120.
 - The adc bench, inside that run with up to eight simulations sharing the
   eight cores: 14.8 to 16.4 min of wall time a corner (tt 16.2). ngspice runs
   on one thread, so each corner took at most that much CPU time, under the
