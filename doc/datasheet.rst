@@ -313,7 +313,7 @@ core (the CI run above).
      - 0.296 / 0.260
      - 0.297 / 0.261
      - 0.266 / 0.227
-   * - Summing-node capacitance, fF
+   * - Summing-node parasitic capacitance (less Cs and Cf), fF
      - 114 / 178
      - 115 / 178
      - 114 / 176
