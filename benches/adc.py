@@ -212,7 +212,7 @@ def engine_lines(vdd):
     stages = range(STAGES, 0, -1)
     inputs = ["clk", "rst_n", "cal_start", "coef_load", "coef_data",
               *[f"h{k}" for k in stages], *[f"l{k}" for k in stages], "f2", "f1", "f0"]
-    status = [f"code{bit}" for bit in range(7, -1, -1)] + ["valid", "cal_busy", "cal_done"]
+    status = [f"code{bit}" for bit in range(7, -1, -1)] + ["valid", "cal_busy", "cal_done"] + [f"cal_stage{bit}" for bit in range(2, -1, -1)]
     control = [f"{line}{k}" for line in FORCE_LINES for k in stages]
     digital = [f"{name}_d" for name in inputs]
     lines = [

@@ -25,6 +25,12 @@ P_FRAC, P_WIDTH = 16, 27
 X_WIDTH = 26
 PAIRS = 64
 
+# calibration triangle: 0.75 flash step peak to peak at the flash, period 64 conversions
+TRIANGLE_AT_FLASH = 0.75 * FLASH_STEP
+TRIANGLE_PERIOD = 64
+# 1 / beta of a stage, (Cs + Cf + Cp) / Cf, which carries the OTA offset to the residue
+OFFSET_GAIN = 3.0
+
 
 class PipelineError(ValueError):
     pass
@@ -42,6 +48,8 @@ class Stage:
     ratio: float = RATIO
     threshold_hi: float = THRESHOLD
     threshold_lo: float = -THRESHOLD
+    offset: float = 0.0
+    offset_gain: float = OFFSET_GAIN
 
     @property
     def gain(self):
@@ -52,13 +60,17 @@ class Stage:
         lo = (vin > self.threshold_lo).astype(int)
         return hi, lo
 
-    def residue(self, vin, d, cal_sign=None):
-        # in calibration mode Cs samples +Vref/2 (cal_sign 0) or -Vref/2 instead of the input
-        if cal_sign is None:
+    def residue(self, vin, d, cal_sign=None, passing=False):
+        # in calibration mode Cs samples +Vref/2 (cal_sign 0) or -Vref/2 instead of the input,
+        # and in pass it samples VCM with d = 0
+        if passing:
+            sampled = vin
+            d = 0
+        elif cal_sign is None:
             sampled = (1 + self.ratio) * vin
         else:
             sampled = vin + self.ratio * (VREF / 2 if cal_sign == 0 else -VREF / 2)
-        return self.factor * (sampled - self.ratio * d * VREF)
+        return self.factor * (sampled - self.ratio * d * VREF + self.offset_gain * self.offset)
 
 
 @dataclass
@@ -81,29 +93,36 @@ class Pipeline:
         steps = np.array(steps)
         return steps.copy(), steps.copy(), gains
 
-    def convert(self, vin, calibrate=None):
-        """Decisions of every stage and the flash for inputs vin.
+    def trace(self, vin, calibrate=None):
+        """Decisions and residues of every stage, and the flash bits, for inputs vin.
 
-        calibrate is (stage index from 1, cal_sign, forced d) or None. Returns
-        hi and lo (samples by stage), the flash thermometer bits (samples by 3)
-        and the flash input voltage.
+        calibrate is (stage index from 1, cal_sign, forced d) or None. The stages
+        in front of a calibrated stage pass. hi, lo and the residues are samples
+        by stage, the flash thermometer bits samples by 3.
         """
         v = np.atleast_1d(np.asarray(vin, dtype=float)).copy()
         hi_bits = np.zeros((v.size, STAGES), dtype=int)
         lo_bits = np.zeros((v.size, STAGES), dtype=int)
+        residues = np.zeros((v.size, STAGES))
         for index, stage in enumerate(self.stages):
+            hi, lo = stage.decide(v)
             if calibrate is not None and calibrate[0] == index + 1:
                 _, cal_sign, forced = calibrate
-                hi = np.full(v.size, int(forced == 1))
-                lo = np.full(v.size, int(forced >= 0))
-                v = stage.residue(v, hi + lo - 1, cal_sign)
+                v = stage.residue(v, forced, cal_sign)
+            elif calibrate is not None and calibrate[0] > index + 1:
+                v = stage.residue(v, 0, passing=True)
             else:
-                hi, lo = stage.decide(v)
                 v = stage.residue(v, hi + lo - 1)
             hi_bits[:, index] = hi
             lo_bits[:, index] = lo
+            residues[:, index] = v
         flash = np.stack([(v > threshold).astype(int) for threshold in self.flash_thresholds], axis=1)
-        return hi_bits, lo_bits, flash, v
+        return hi_bits, lo_bits, flash, residues
+
+    def convert(self, vin, calibrate=None):
+        """hi, lo, the flash bits and the flash input voltage; forced and passing stages report their comparators."""
+        hi, lo, flash, residues = self.trace(vin, calibrate)
+        return hi, lo, flash, residues[:, -1]
 
 
 def decisions(hi, lo):
@@ -138,18 +157,31 @@ def abba(pairs):
     return np.tile([0, 1, 1, 0], (pairs + 1) // 2)[: 2 * pairs]
 
 
-def calibration_sums(pipeline, stage, coefficients, vin=0.0, pairs=PAIRS, dither=LSB / 2, period=64):
+def calibration_dither(stage):
+    """Peak-to-peak input triangle while a stage calibrates; the stages in front pass, so it gains 2.4^(6-k)."""
+    return TRIANGLE_AT_FLASH / 2.4 ** (STAGES - stage)
+
+
+def calibration_inputs(stage, vin=0.0, pairs=PAIRS, dither=None, period=TRIANGLE_PERIOD):
+    """Input of each of the 2 * pairs conversions of one cal_sign."""
+    if dither is None:
+        dither = calibration_dither(stage)
+    return vin + triangle(2 * pairs, period, dither / 2)
+
+
+def calibration_sums(pipeline, stage, coefficients, vin=0.0, pairs=PAIRS, dither=None, period=TRIANGLE_PERIOD):
     """Sums of the back-end readings of one stage's four settings, in engine format.
 
     Each pair of settings alternates in ABBA order over 2 * pairs conversions
-    while the input carries a triangle of `dither` peak to peak. coefficients
-    are the integer Dp and Dm registers that rebuild B from the stages behind.
+    while the input carries a triangle of `dither` peak to peak (by default the
+    engine's scaled triangle). coefficients are the integer Dp and Dm registers
+    that rebuild B from the stages behind.
     """
     dp_reg, dm_reg = coefficients
     order = abba(pairs)
     sums = {}
     for cal_sign, settings in ((0, (0, 1)), (1, (0, -1))):
-        inputs = vin + triangle(2 * pairs, period, dither / 2)
+        inputs = calibration_inputs(stage, vin, pairs, dither, period)
         for slot, forced in enumerate(settings):
             chosen = inputs[order == slot]
             hi, lo, flash, _ = pipeline.convert(chosen, calibrate=(stage, cal_sign, forced))
@@ -157,6 +189,16 @@ def calibration_sums(pipeline, stage, coefficients, vin=0.0, pairs=PAIRS, dither
             sums[(cal_sign, forced)] = int(np.sum(readings))
     scale = 1 << (B_FRAC - D_FRAC - int(np.log2(pairs)))
     return [sums[key] * scale for key in ((0, 0), (0, 1), (1, -1), (1, 0))]
+
+
+def calibration_residues(pipeline, stage, vin=0.0, pairs=PAIRS, dither=None, period=TRIANGLE_PERIOD):
+    """Largest |residue| of every stage over one stage's calibration conversions."""
+    largest = np.zeros(STAGES)
+    for cal_sign, forced in ((0, 0), (0, 1), (1, -1), (1, 0)):
+        inputs = calibration_inputs(stage, vin, pairs, dither, period)
+        residues = pipeline.trace(inputs, calibrate=(stage, cal_sign, forced))[3]
+        largest = np.maximum(largest, np.max(np.abs(residues), axis=0))
+    return largest
 
 
 def flash_input(pipeline, stage, cal_sign, forced, vin):
@@ -171,7 +213,9 @@ def place_reading(pipeline, stage, cal_sign, forced, inside, vin=0.0):
     """
     slope = pipeline.stages[stage - 1].factor
     for index, other in enumerate(pipeline.stages):
-        if index != stage - 1:
+        if index < stage - 1:
+            slope *= other.factor
+        elif index > stage - 1:
             slope *= other.gain
     thresholds = np.array(pipeline.flash_thresholds)
     for _ in range(8):
@@ -257,8 +301,12 @@ def correct_fixed(hi, lo, flash, registers):
     return np.clip(128 + y, 0, 255).astype(int)
 
 
-def calibrate_fixed(pipeline, vin=0.0, pairs=PAIRS, dither=LSB / 2, period=64, offsets=None):
-    """Foreground calibration from stage 6 back to 1 through the estimator twin."""
+def calibrate_fixed(pipeline, vin=0.0, pairs=PAIRS, dither=None, period=TRIANGLE_PERIOD, offsets=None):
+    """Foreground calibration from stage 6 back to 1 through the estimator twin.
+
+    The stages in front of the one measured pass, and the input carries the
+    scaled triangle unless `dither` fixes its peak to peak.
+    """
     registers = design_registers()
     for stage in range(STAGES, 0, -1):
         offset = vin if offsets is None else offsets[stage]

@@ -2,13 +2,21 @@
 //   Dp, Dm  20 bits  unsigned, 10 fractional  flash steps
 //   G       18 bits  unsigned, 16 fractional
 //   S       24 bits  unsigned, 24 fractional  64 / (G1 * ... * G6)
-// a full load is 372 rising edges of coef_load, and the registers hold
+// a full load is 372 clk edges with shift high, and the registers hold
 // partly shifted values until the last edge, so never load while converting
 
 module gaincal_coefficients (
+    input  logic                  clk,
     input  logic                  rst_n,
-    input  logic                  coef_load,
-    input  logic                  coef_data,
+    input  logic                  shift,
+    input  logic                  shift_data,
+    input  logic                  write,
+    input  logic [2:0]            write_stage,
+    input  logic [19:0]           write_dp,
+    input  logic [19:0]           write_dm,
+    input  logic [17:0]           write_gain,
+    input  logic                  write_scale,
+    input  logic [23:0]           write_scale_value,
     output logic [6:1][19:0]      dp,
     output logic [6:1][19:0]      dm,
     output logic [6:1][17:0]      gain,
@@ -34,11 +42,23 @@ module gaincal_coefficients (
 
     logic [Width-1:0] chain;
 
-    always_ff @(posedge coef_load or negedge rst_n) begin
-        if (!rst_n)
+    // a shift and a write never meet, because the sequencer ignores coef_load while calibrating
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
             chain <= Design;
-        else
-            chain <= {chain[Width-2:0], coef_data};
+        end else if (shift) begin
+            chain <= {chain[Width-2:0], shift_data};
+        end else if (write) begin
+            for (int k = 1; k <= 6; k++) begin
+                if (write_stage == 3'(k)) begin
+                    chain[132 + 40 * (6 - k) + 20 +: 20] <= write_dp;
+                    chain[132 + 40 * (6 - k) +: 20] <= write_dm;
+                    chain[24 + 18 * (6 - k) +: 18] <= write_gain;
+                end
+            end
+            if (write_scale)
+                chain[23:0] <= write_scale_value;
+        end
     end
 
     for (genvar k = 1; k <= 6; k++) begin : field

@@ -6,7 +6,7 @@
 
 module gaincal_cosim (
     input  wire  [19:0] din,
-    output wire  [10:0] status,
+    output wire  [13:0] status,
     output wire  [29:0] control
 );
 
@@ -21,22 +21,25 @@ module gaincal_cosim (
 
     wire [7:0] code;
     wire       valid, cal_busy, cal_done;
+    wire [2:0] cal_stage;
     wire [6:1] force_en, force_dh, force_dl, cal_en, cal_sign;
 
     reg        load_clock = 1'b0;
     reg        load_bit = 1'b0;
     reg        loading = 1'b0;
 
+    // the wrapper clocks the engine itself while it loads, because the
+    // transistor bench cannot afford 372 clk periods
     gaincal_engine engine (
-        .clk, .rst_n, .cal_start,
-        .coef_load(coef_load_pin | load_clock),
+        .clk(loading ? load_clock : clk), .rst_n, .cal_start,
+        .coef_load(loading | coef_load_pin),
         .coef_data(loading ? load_bit : coef_data_pin),
         .hi, .lo, .flash,
-        .code, .valid, .cal_busy, .cal_done,
+        .code, .valid, .cal_busy, .cal_done, .cal_stage,
         .force_en, .force_dh, .force_dl, .cal_en, .cal_sign
     );
 
-    assign status = {code, valid, cal_busy, cal_done};
+    assign status = {code, valid, cal_busy, cal_done, cal_stage};
     assign control = {force_en, force_dh, force_dl, cal_en, cal_sign};
 
     // coefficient file, one hex word a line in load order
@@ -71,8 +74,10 @@ module gaincal_cosim (
     end
 
     // reset sets the design values, so the file is loaded again after every
-    // rising rst_n; 2 ps a bit keeps the whole load inside the first nanosecond
+    // rising rst_n; 2 ps a bit keeps the whole load inside the first nanosecond,
+    // and the bench holds clk low until then
     always @(posedge rst_n) begin
+        load_clock = 1'b0;
         loading = 1'b1;
         for (int index = 0; index < Words; index++)
             for (int bit_index = word_width(index) - 1; bit_index >= 0; bit_index--) begin

@@ -106,7 +106,7 @@ def test_dither_resolves_reading_beside_threshold(inside):
     vin = p.place_reading(pipe, 6, 0, 0, inside)
     level = p.flash_input(pipe, 6, 0, 0, vin) / p.FLASH_STEP
     order = p.abba(p.PAIRS)
-    for dither, tolerance in ((p.LSB / 2, 0.05), (0.0, None)):
+    for dither, tolerance in ((p.calibration_dither(6), 0.05), (0.0, None)):
         inputs = (vin + p.triangle(2 * p.PAIRS, 64, dither / 2))[order == 0]
         hi, lo, flash, _ = pipe.convert(inputs, calibrate=(6, 0, 0))
         mean = np.mean(p.reconstruct_fixed(hi, lo, flash, exact["dp"], exact["dm"], first=7)) / 2 ** p.D_FRAC
@@ -126,6 +126,71 @@ def test_calibration_restores_linearity():
         assert missing == 0
         assert calibrated <= 0.5
         assert calibrated < design
+
+
+OTA_OFFSET_SIGMA = 3.19e-3
+
+
+def offset_pipeline(seed, offsets):
+    rng = np.random.default_rng(seed)
+    gains = rng.uniform(46, 54, p.STAGES)
+    return p.Pipeline([p.Stage(factor=p.settling_factor(gain), offset=offset) for gain, offset in zip(gains, offsets)])
+
+
+def offset_cases():
+    cases = []
+    for seed in range(3):
+        rng = np.random.default_rng(200 + seed)
+        drawn = np.clip(rng.normal(0, OTA_OFFSET_SIGMA, p.STAGES), -3 * OTA_OFFSET_SIGMA, 3 * OTA_OFFSET_SIGMA)
+        cases.append((seed, list(drawn)))
+    for sign in (1, -1):
+        cases.append((3, [sign * 3 * OTA_OFFSET_SIGMA * (-1) ** index for index in range(p.STAGES)]))
+    return cases
+
+
+# the stage-6 readings sit 1.4 steps out, inside the flash's open outer bins, which the 0.75 step
+# triangle never leaves, so D6 reads 3 steps; every coefficient in front inherits that scale and
+# the output scale absorbs it, so the bounds are a common scale within 10% and a spread within 3%
+@pytest.mark.parametrize("seed, offsets", offset_cases())
+def test_calibration_with_ota_offsets(seed, offsets):
+    pipe = offset_pipeline(seed, offsets)
+    for stage in range(1, p.STAGES + 1):
+        assert np.all(p.calibration_residues(pipe, stage) < p.VREF), stage
+    registers = p.calibrate_fixed(pipe)
+    dp, dm, gains = pipe.exact_coefficients()
+    steps = np.concatenate([np.array(registers["dp"]) / dp, np.array(registers["dm"]) / dm]) / 2 ** p.D_FRAC
+    assert np.all(np.abs(steps - 1) < 0.10)
+    assert np.ptp(steps) < 0.03
+    assert np.all(np.abs(np.array(registers["g"]) / 2 ** p.G_FRAC / gains - 1) < 0.10)
+    ramp = np.linspace(-1.02 * p.VREF, 1.02 * p.VREF, 256 * 100)
+    missing, dnl = histogram_dnl(p.correct_fixed(*pipe.convert(ramp)[:3], registers))
+    assert missing == 0
+    assert dnl <= 0.5
+
+
+def test_same_sign_offsets_overrange_stage_6():
+    pipe = offset_pipeline(0, [3 * OTA_OFFSET_SIGMA] * p.STAGES)
+    assert p.calibration_residues(pipe, 6)[5] > p.VREF
+    assert p.calibration_residues(offset_pipeline(0, [0.0] * p.STAGES), 6)[5] < 0.9 * p.VREF
+
+
+def test_pass_state_gains_one():
+    stage = p.Stage(factor=0.99, offset=2e-3)
+    vin = np.array([-0.3, 0.1, 0.4])
+    np.testing.assert_allclose(stage.residue(vin, 1, passing=True), 0.99 * (vin + p.OFFSET_GAIN * 2e-3))
+    pipe = p.Pipeline()
+    residues = pipe.trace(vin, calibrate=(3, 1, -1))[3]
+    np.testing.assert_allclose(residues[:, 0], vin)
+    np.testing.assert_allclose(residues[:, 1], vin)
+    np.testing.assert_allclose(residues[:, 2], vin - 1.4 * p.VREF / 2 + 1.4 * p.VREF)
+
+
+def test_calibration_dither_scales_with_stage():
+    assert p.calibration_dither(6) == pytest.approx(0.1875)
+    assert p.calibration_dither(1) == pytest.approx(0.1875 / 2.4 ** 5)
+    inputs = p.calibration_inputs(4)
+    assert np.ptp(inputs) == pytest.approx(0.1875 / 2.4 ** 2, rel=0.05)
+    assert abs(np.mean(inputs)) < 1e-12
 
 
 @pytest.mark.xfail(strict=True, reason=(

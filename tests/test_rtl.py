@@ -5,6 +5,7 @@ from conftest import ENGINE, ESTIMATOR
 from gaincal import pipeline as p
 
 LATENCY = 5
+ENGINE_SOURCES = ENGINE + ESTIMATOR
 
 
 def random_registers(rng):
@@ -37,7 +38,7 @@ def stimulus_lines(hi, lo, flash):
 
 
 def run_engine(icarus, tmp_path, hi, lo, flash, registers=None):
-    image = icarus.build("engine", ["tests/engine_tb.sv", *ENGINE])
+    image = icarus.build("engine", ["tests/engine_tb.sv", *ENGINE_SOURCES])
     stimulus = tmp_path / "stimulus.txt"
     stimulus.write_text("\n".join(stimulus_lines(hi, lo, flash)) + "\n")
     result = tmp_path / "result.txt"
@@ -90,7 +91,7 @@ def test_rtl_outputs_known_from_reset(icarus, tmp_path):
 
 
 def test_rtl_garbled_stimulus_fails(icarus, tmp_path):
-    image = icarus.build("engine", ["tests/engine_tb.sv", *ENGINE])
+    image = icarus.build("engine", ["tests/engine_tb.sv", *ENGINE_SOURCES])
     stimulus = tmp_path / "stimulus.txt"
     stimulus.write_text("1 2 3\n4 five 6\n")
     run = icarus.run(image, f"+stimulus:{stimulus}", f"+result:{tmp_path / 'result.txt'}")
@@ -137,3 +138,71 @@ def test_rtl_estimator_matches_twin(icarus, tmp_path):
         assert tuple(row[:4]) == p.estimate(stage, gains, *sums), (stage, gains, sums)
         assert row[4] < 1000
     assert rows[-2][:3] == [0, 0, 0]
+
+
+def run_calibration(icarus, tmp_path, edges=2600, start=3):
+    image = icarus.build("engine", ["tests/engine_tb.sv", *ENGINE_SOURCES])
+    rng = np.random.default_rng(7)
+    hi, lo, flash = random_decisions(rng, edges)
+    stimulus = tmp_path / "stimulus.txt"
+    stimulus.write_text("\n".join(f"{int(''.join(map(str, h[::-1])), 2)} {int(''.join(map(str, l[::-1])), 2)} "
+                                  f"{int(''.join(map(str, f[::-1])), 2)}" for h, l, f in zip(hi, lo, flash)) + "\n")
+    result = tmp_path / "result.txt"
+    run = icarus.run(image, f"+stimulus:{stimulus}", f"+result:{result}", f"+calibrate:{start}")
+    assert run.returncode == 0, run.stdout + run.stderr
+    lines = result.read_text().split("\n")[2:]
+    return np.array([[int(word) for word in line.split()] for line in lines if line.strip()])
+
+
+def bit(word, stage):
+    return (word >> (stage - 1)) & 1
+
+
+def test_rtl_calibration_sequence(icarus, tmp_path):
+    rows = run_calibration(icarus, tmp_path)
+    assert np.all(rows[:, 2] == 0)
+    busy, done, stage = rows[:, 3], rows[:, 4], rows[:, 5]
+    force_en, force_dh, force_dl, cal_en, cal_sign = rows[:, 6:11].T
+
+    # status: busy from the edge after cal_start, stages 6 down to 1, done when stage 1 is written
+    assert np.all(busy[:3] == 0) and np.all(stage[:3] == 0)
+    active = np.flatnonzero(busy)
+    assert active[0] == 3 and np.all(np.diff(active) == 1)
+    changes = [int(stage[index]) for index in range(active[0], active[-1] + 1)
+               if index == active[0] or stage[index] != stage[index - 1]]
+    assert changes == [6, 5, 4, 3, 2, 1]
+    finish = active[-1] + 1
+    assert finish < len(rows) - 10
+    assert np.all(done[:finish] == 0) and np.all(done[finish:] == 1)
+    assert np.all(stage[finish:] == 0)
+    assert np.all(rows[finish:, 6:11] == 0)
+    assert np.all(rows[:active[0] + 1, 6:11] == 0)
+
+    # pattern: the stages in front pass, the stage measured is forced in calibration mode
+    for k in range(1, p.STAGES + 1):
+        during = np.flatnonzero(stage == k)[1:]
+        for j in range(1, p.STAGES + 1):
+            lines = [bit(word, j) for word in (force_en, force_dh, force_dl, cal_en)]
+            if j < k:
+                expected = (1, 1, 0, 0)
+            elif j == k:
+                expected = (1, None, None, 1)
+            else:
+                expected = (0, 0, 0, 0)
+            for line, value in zip(lines, expected):
+                if value is not None:
+                    assert np.all(line[during] == value), (k, j)
+        settings = [(bit(cal_sign[index], k), 2 * bit(force_dh[index], k) + bit(force_dl[index], k))
+                    for index in during]
+        counts = {key: settings.count(key) for key in set(settings)}
+        # d +1 is 11, d 0 is 01, d -1 is 00; flush, drain and estimate hold (0, d 0)
+        assert counts[(0, 3)] == 64 and counts[(1, 0)] == 64 and counts[(1, 1)] == 64
+        assert counts[(0, 1)] >= 64 + 4
+        assert set(counts) == {(0, 1), (0, 3), (1, 0), (1, 1)}
+        # abba: the first d +1 is the second measured conversion
+        codes = [code for _, code in settings]
+        first = codes.index(3)
+        assert codes[first:first + 8] == [3, 3, 1, 1, 3, 3, 1, 1]
+        signs = [sign for sign, _ in settings]
+        assert signs[first - 1:first + 127] == [0] * 128
+        assert signs[first + 127:first + 255] == [1] * 128
