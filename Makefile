@@ -4,6 +4,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 CONFIGS := $(filter-out %.limits.toml signoff/scratch-%.toml,$(wildcard signoff/*.toml))
 ENGINE_RTL := rtl/gaincal_engine.sv rtl/gaincal_coefficients.sv rtl/gaincal_correction.sv
 ESTIMATOR_RTL := rtl/gaincal_estimator.sv rtl/gaincal_divider.sv
+MODEL := model/model_comparator.sv model/model_stage.sv model/model_flash.sv model/model_adc.sv
 IVERILOG := iverilog -g2012 -Wall
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -21,7 +22,7 @@ build/xschem/%.spice: xschem/%.sch $(SCHEMATICS) $(wildcard xschem/*.sym) xschem
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 	@! grep -q '^\*\*.subckt' $@ || { echo "$@ is not a subcircuit"; exit 1; }
 
-rtl: build/rtl/gaincal_cosim.vvp build/rtl/estimator_bench.vvp
+rtl: build/rtl/gaincal_cosim.vvp build/rtl/estimator_bench.vvp build/rtl/model_tb.vvp
 
 # the wrapper goes first so that its timescale carries over to the engine
 build/rtl/gaincal_cosim.vvp: rtl/gaincal_cosim.sv $(ENGINE_RTL)
@@ -31,6 +32,11 @@ build/rtl/gaincal_cosim.vvp: rtl/gaincal_cosim.sv $(ENGINE_RTL)
 build/rtl/estimator_bench.vvp: benches/estimator_tb.sv $(ESTIMATOR_RTL)
 	@mkdir -p build/rtl
 	$(IVERILOG) -Wno-timescale -s estimator_tb -o $@ $^
+
+# the model goes first so that its timescale carries over to the engine
+build/rtl/model_tb.vvp: $(MODEL) $(ENGINE_RTL) benches/model_tb.sv
+	@mkdir -p build/rtl
+	$(IVERILOG) -Wno-timescale -s model_tb -o $@ $^
 
 layout: build/gds/mdac_core.gds
 
