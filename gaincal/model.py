@@ -86,9 +86,10 @@ def with_offsets(parameters, offsets):
 def write_parameters(path, parameters):
     if len(parameters.stages) != STAGES:
         raise ModelError(f"{len(parameters.stages)} stages, not {STAGES}")
-    lines = [f"{key} {getattr(parameters, key):.12g}" for key in GLOBAL_KEYS]
+    # repr gives the shortest text that reads back as the same double
+    lines = [f"{key} {getattr(parameters, key)!r}" for key in GLOBAL_KEYS]
     for k, stage in enumerate(parameters.stages, 1):
-        lines += [f"stage{k}_{key} {getattr(stage, key):.12g}" for key in STAGE_KEYS]
+        lines += [f"stage{k}_{key} {float(getattr(stage, key))!r}" for key in STAGE_KEYS]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
