@@ -212,6 +212,6 @@ def run(folder, parameters, *, image=IMAGE, coefficients=None, uncal=False, cali
     done = subprocess.run(["vvp", "-n", str(image), *arguments], cwd=folder, capture_output=True, text=True)
     output = done.stdout + done.stderr
     (folder / "model.log").write_text(output)
-    if done.returncode != 0 or re.search(r"FATAL|ERROR|error|warning", output):
+    if done.returncode != 0 or re.search(r"\b(fatal|error|warning)\b", output, re.I):
         raise ModelError(f"model run failed ({done.returncode}): {output.strip()[-400:]}")
     return {name: read_codes(folder / f"{name}.txt", count) for name, count in records.items()}
