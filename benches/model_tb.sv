@@ -35,7 +35,7 @@ module model_tb;
 
     gaincal_engine engine (
         .clk, .rst_n, .cal_start, .coef_load, .coef_data, .hi, .lo, .flash,
-        .code, .valid, .cal_busy, .cal_done,
+        .code, .valid, .cal_busy, .cal_done, .cal_stage,
         .force_en, .force_dh, .force_dl, .cal_en, .cal_sign
     );
 
@@ -44,9 +44,6 @@ module model_tb;
         .force_en, .force_dh, .force_dl, .cal_en, .cal_sign,
         .hi, .lo, .flash
     );
-
-    // the present engine has no sequencer
-    assign cal_stage = 3'd0;
 
     task automatic wait_until(input real moment);
         longint target;
@@ -131,7 +128,6 @@ module model_tb;
         end
 
     // coefficient load
-    // the present engine shifts its chain on the rising edges of coef_load itself
     task automatic load_coefficients(input string path);
         logic [23:0] words [0:Words-1];
         string  line, rest;
@@ -169,12 +165,15 @@ module model_tb;
         if (count != Words)
             $fatal(1, "model_tb: %s has %0d words, not %0d", path, count, Words);
 
+        // coef_load is a shift enable, sampled with coef_data on every rising clk edge
+        @(negedge clk);
+        coef_load = 1'b1;
         for (int index = 0; index < Words; index++)
             for (int bit_index = (index < 12 ? 20 : (index < 18 ? 18 : 24)) - 1; bit_index >= 0; bit_index--) begin
                 coef_data = words[index][bit_index];
-                #1 coef_load = 1'b1;
-                #1 coef_load = 1'b0;
+                @(negedge clk);
             end
+        coef_load = 1'b0;
         coef_data = 1'b0;
     endtask
 
