@@ -174,7 +174,7 @@ def run(folder, parameters, *, image=IMAGE, coefficients=None, uncal=False, cali
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    image = Path(image)
+    image = Path(image).resolve()
     if not image.is_file():
         raise ModelError(f"{image} is missing; run make rtl")
 

@@ -53,6 +53,24 @@ def test_nominal_sndr_and_dnl(images, tmp_path):
     assert spectrum.sndr_db(design["sine"]) < exact_sndr - 0.2
 
 
+def test_calibration_from_design_registers(images, tmp_path):
+    records = model.run(tmp_path, model.nominal(), image=images["adc"], uncal=True, calibrate=True, sine=True,
+                        ramp=True)
+    calibrated = spectrum.sndr_db(records["sine"])
+    assert 47.8 < calibrated < 49.9
+    assert calibrated > spectrum.sndr_db(records["uncal"]) + 0.1
+    assert spectrum.dnl_lsb(records["ramp"]) < 0.5
+
+
+def test_calibration_with_three_sigma_offsets(images, tmp_path):
+    # 3 sigma of the 3.19 mV OTA offset limit, alternating in sign from stage to stage
+    offsets = [3 * 3.19e-3 * sign for sign in (1, -1, 1, -1, 1, -1)]
+    parameters = model.with_offsets(model.nominal(), offsets)
+    records = model.run(tmp_path, parameters, image=images["adc"], calibrate=True, sine=True, ramp=True)
+    assert spectrum.sndr_db(records["sine"]) > 46
+    assert spectrum.dnl_lsb(records["ramp"]) < 0.5
+
+
 def test_codes_match_numpy_twin(images, tmp_path):
     nominal = model.nominal()
     skip, count = 10, 600
