@@ -1,3 +1,4 @@
+import re
 import subprocess
 from dataclasses import replace
 from pathlib import Path
@@ -80,6 +81,21 @@ def test_codes_match_numpy_twin(images, tmp_path):
     hi, lo, flash, _ = twin(nominal).convert(vin)
     expected = pipeline.correct_fixed(hi, lo, flash, pipeline.design_registers())
     np.testing.assert_array_equal(records["uncal"], expected)
+
+
+def test_calibrated_codes_match_numpy_twin(images, tmp_path):
+    # the record starts at a fixed conversion, after the calibration has ended
+    nominal = model.nominal()
+    skip, count = 3000, 600
+    records = model.run(tmp_path, nominal, image=images["adc"], calibrate=True, sine=True, sine_count=count,
+                        sine_skip=skip)
+    took = int(re.search(r"calibration took (\d+) conversions", (tmp_path / "model.log").read_text()).group(1))
+    assert took < skip - 10
+    times = (skip + np.arange(count)) * model.PERIOD + SAMPLE_DELAY
+    vin = nominal.vref * 10 ** (-1 / 20) * np.sin(2 * np.pi * model.coherent_frequency(count) * times)
+    hi, lo, flash, _ = twin(nominal).convert(vin)
+    expected = pipeline.correct_fixed(hi, lo, flash, pipeline.calibrate_fixed(twin(nominal)))
+    np.testing.assert_array_equal(records["sine"], expected)
 
 
 def test_exact_registers_match_numpy_twin():
