@@ -172,7 +172,7 @@ def run(folder, parameters, *, image=IMAGE, coefficients=None, uncal=False, cali
     parameters is a ModelParameters or the path of a parameter file. coefficients
     is a register dictionary as in gaincal.pipeline, loaded through coef_load.
     """
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     image = Path(image).resolve()
     if not image.is_file():

@@ -218,3 +218,10 @@ def test_short_coefficient_file_fails(images, tmp_path):
 def test_missing_image_fails(tmp_path):
     with pytest.raises(model.ModelError, match="missing"):
         model.run(tmp_path, model.nominal(), image=tmp_path / "none.vvp", ramp=True)
+
+
+def test_relative_folder(images, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    records = model.run("relative", model.nominal(), image=images["adc"], coefficients=pipeline.design_registers(),
+                        ramp=True, ramp_count=100)
+    assert records["ramp"][0] == 0 and records["ramp"][-1] == 255
