@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from gaincal import pipeline, power, sinefit, stagefit, waveform  # noqa: E402
+from gaincal import model, parameters, pipeline, power, sinefit, stagefit, waveform  # noqa: E402
 
 PERIOD = 142.857e-9
 HALF = PERIOD / 2
@@ -32,6 +32,11 @@ SINE_FREQUENCY = 656.25e3
 SINE_AMPLITUDE = 10 ** (-1 / 20) * VREF
 STAGES = stagefit.STAGES
 FORCE_LINES = ("fe", "fh", "fl", "ce", "cs")
+# the model of model_agree takes each stage's fitted gain, steps and offset; how the gain splits
+# between cs, cp and the OTA's gain leaves its residues unchanged, so these two are the ota
+# bench's figures at tt on the extracted core
+AGREE_OTA_GAIN = 10 ** (57.4 / 20)
+AGREE_CP = 178e-15
 
 
 class BenchError(RuntimeError):
@@ -277,6 +282,19 @@ def convert(run, registers, vdd):
     return codes, supply
 
 
+def model_codes(run, results, registers):
+    """The model on the same conversions, with the stage bench's stages, the same registers and no noise."""
+    stages = [parameters.stage_from_fit(gain, step_plus, step_minus, offset, pipeline.THRESHOLD, -pipeline.THRESHOLD,
+                                        AGREE_OTA_GAIN, AGREE_CP)
+              for gain, step_plus, step_minus, offset, _ in results]
+    # the sine makes 3 cycles in 32 conversions, so a record taken 16 such spans later, once the
+    # serial load of 372 clk periods is over, sees exactly the samples of the transistor run
+    skip = WARMUP + 16 * CONVERSIONS
+    records = model.run(run / "model", model.ModelParameters(stages=stages), coefficients=registers, sine=True,
+                        sine_count=CONVERSIONS, sine_hz=SINE_FREQUENCY, sine_dbfs=-1.0, sine_skip=skip)
+    return records["sine"]
+
+
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -298,8 +316,16 @@ def main():
 
     codes, supply = convert(run, registers, vdd)
     np.savetxt(run / "codes.txt", codes, fmt="%d")
-    print(f"fit_rms_lsb = {sinefit.rms_error_lsb(codes, SINE_FREQUENCY, 1 / PERIOD):.4f}")
+    fit = sinefit.rms_error_lsb(codes, SINE_FREQUENCY, 1 / PERIOD)
+    print(f"fit_rms_lsb = {fit:.4f}")
     print(f"power_mw = {supply * 1e3:.4f}", flush=True)
+
+    predicted = model_codes(run, results, registers)
+    np.savetxt(run / "model_codes.txt", predicted, fmt="%d")
+    model_fit = sinefit.rms_error_lsb(predicted, SINE_FREQUENCY, 1 / PERIOD)
+    print(f"model_fit_rms_lsb = {model_fit:.4f}")
+    print(f"model_code_differences = {int(np.sum(predicted != codes))}")
+    print(f"model_agree_lsb = {abs(model_fit - fit):.4f}", flush=True)
 
 
 if __name__ == "__main__":

@@ -56,6 +56,13 @@ class StageParameters:
         scale = self.cs / self.denominator() * self.settling()
         return scale * self.vrefp, scale * self.vrefn
 
+    def residue(self, vin, d, sampled):
+        """Residue for decision d with Cs having sampled `sampled` (vin, a calibration tap or 0 in pass)."""
+        vdac = {1: self.vrefp, 0: 0.0, -1: -self.vrefn}[d]
+        total = self.cs + self.cf + self.cp
+        charge = self.cf * vin + self.cs * sampled - self.cs * vdac + total * self.offset
+        return charge / self.denominator() * self.settling()
+
 
 @dataclass
 class ModelParameters:
@@ -87,7 +94,8 @@ def write_parameters(path, parameters):
     if len(parameters.stages) != STAGES:
         raise ModelError(f"{len(parameters.stages)} stages, not {STAGES}")
     # repr gives the shortest text that reads back as the same double
-    lines = [f"{key} {getattr(parameters, key)!r}" for key in GLOBAL_KEYS]
+    lines = [f"{key} {int(parameters.seed) if key == 'seed' else float(getattr(parameters, key))!r}"
+             for key in GLOBAL_KEYS]
     for k, stage in enumerate(parameters.stages, 1):
         lines += [f"stage{k}_{key} {float(getattr(stage, key))!r}" for key in STAGE_KEYS]
     Path(path).write_text("\n".join(lines) + "\n")

@@ -143,10 +143,7 @@ def expected_residue(stage, vin, setting):
         vs = -stage.caltap if sign else stage.caltap
     else:
         vs = vin
-    vdac = {1: stage.vrefp, 0: 0.0, -1: -stage.vrefn}[d]
-    total = stage.cs + stage.cf + stage.cp
-    vout = (stage.cf * vin + stage.cs * vs - stage.cs * vdac + total * stage.offset) / (stage.cf + total / stage.ota_gain)
-    return vout * (1 - np.exp(-model.AMPLIFY_TIME / stage.tau))
+    return stage.residue(vin, d, vs)
 
 
 def run_stage(image, folder, parameters, lines):

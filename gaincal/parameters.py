@@ -1,0 +1,78 @@
+"""Model parameters of a stage from its block-bench figures, and their seeded mismatch."""
+
+from dataclasses import replace
+
+import numpy as np
+
+from gaincal.model import StageParameters
+
+CS = 140e-15
+CF = 100e-15
+UNITS_CS = 7
+UNITS_CF = 5
+STAGES = 6
+LADDER_TAP = 0.25
+BOLTZMANN = 1.380649e-23
+
+# sky130_fd_pr__cap_mim_m3_1 in the kit's device models draws each capacitor with a relative
+# sigma of 2.8% um / sqrt(W L); the array unit is 3 um by 3 um
+UNIT_SIGMA = 0.028 / 3.0
+
+
+class ParameterError(ValueError):
+    pass
+
+
+def stage_from_fit(gain, step_plus, step_minus, offset, hi, lo, ota_gain, cp, noise=0.0, calibration=None):
+    """Parameters of the model stage that reproduce a measured residue fit.
+
+    The fit is y = gain x - step_plus [d = +1] + step_minus [d = -1] + offset, in volts at the
+    stage output. calibration holds the residues at zero input in calibration mode with cal_sign
+    0 and 1; without it the tap is the ladder's own 0.25 V. With cf, the OTA's gain and cp
+    given, cs, the DAC references, the calibration tap and the OTA offset follow from
+    vout (cf + (cs + cf + cp) / A) = cf vin + cs vs - cs vdac + (cs + cf + cp) offset.
+    """
+    cal_plus, cal_minus = (0.0, -1.0) if calibration is None else calibration
+    values = np.array([gain, step_plus, step_minus, offset, cal_plus, cal_minus, hi, lo, ota_gain, cp, noise],
+                      dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ParameterError("non-finite stage figure")
+    if cp < 0 or noise < 0 or ota_gain <= gain:
+        raise ParameterError("negative parasitic or noise, or an OTA gain below the stage gain")
+    if not 1 < gain < 4 or step_plus <= 0 or step_minus <= 0 or cal_plus <= cal_minus or not lo < hi:
+        raise ParameterError("gain, steps, calibration residues or thresholds out of order")
+    cs = (CF * (gain - 1) + gain * (CF + cp) / ota_gain) / (1 - gain / ota_gain)
+    total = cs + CF + cp
+    divisor = CF + total / ota_gain
+    caltap = LADDER_TAP if calibration is None else (cal_plus - cal_minus) / 2 * divisor / cs
+    # the residues are read where the stage has settled, so any settling error is in the fit
+    return StageParameters(cs=cs, cf=CF, cp=cp, ota_gain=ota_gain,
+                           vrefp=step_plus * divisor / cs, vrefn=step_minus * divisor / cs,
+                           caltap=caltap, offset=offset * divisor / total, hi=hi, lo=lo, tau=0.0, noise=noise)
+
+
+def input_noise(output_noise, gain, temperature):
+    """Input-referred rms noise of a stage sample: kT/C of cs and cf on both sides, and the amplify-phase noise."""
+    if output_noise < 0 or gain <= 0:
+        raise ParameterError("noise must be positive and gain above zero")
+    sampled = 2 * BOLTZMANN * (temperature + 273.15) / (CS + CF)
+    return float(np.sqrt(sampled + (output_noise / gain) ** 2))
+
+
+def mismatched(stage, seed, offset_sigma, comparator_sigma, stages=STAGES):
+    """Six stages drawn about one measured stage, fixed by seed.
+
+    Every capacitor unit of both sides gets its own draw, and each stage's differential cs and cf
+    are the means of the sides. Each stage adds an OTA offset of offset_sigma. Stage 1 keeps its
+    measured thresholds, and the others add a comparator offset of comparator_sigma.
+    """
+    rng = np.random.default_rng(seed)
+    drawn = []
+    for index in range(stages):
+        units = 1 + UNIT_SIGMA * rng.standard_normal((2, UNITS_CS + UNITS_CF))
+        cs = stage.cs * units[:, :UNITS_CS].mean()
+        cf = stage.cf * units[:, UNITS_CS:].mean()
+        thresholds = comparator_sigma * rng.standard_normal(2) if index else np.zeros(2)
+        drawn.append(replace(stage, cs=cs, cf=cf, offset=stage.offset + offset_sigma * rng.standard_normal(),
+                             hi=stage.hi + thresholds[0], lo=stage.lo + thresholds[1]))
+    return drawn
