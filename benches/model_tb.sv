@@ -130,8 +130,7 @@ module model_tb;
             vin = source_value(n);
         end
 
-    // coefficient load
-    // the present engine shifts its chain on the rising edges of coef_load itself
+    // coefficient load, one bit a clk edge while coef_load is high
     task automatic load_coefficients(input string path);
         logic [23:0] words [0:Words-1];
         string  line, rest;
@@ -169,12 +168,14 @@ module model_tb;
         if (count != Words)
             $fatal(1, "model_tb: %s has %0d words, not %0d", path, count, Words);
 
+        @(negedge clk);
+        coef_load = 1'b1;
         for (int index = 0; index < Words; index++)
             for (int bit_index = (index < 12 ? 20 : (index < 18 ? 18 : 24)) - 1; bit_index >= 0; bit_index--) begin
                 coef_data = words[index][bit_index];
-                #1 coef_load = 1'b1;
-                #1 coef_load = 1'b0;
+                @(negedge clk);
             end
+        coef_load = 1'b0;
         coef_data = 1'b0;
     endtask
 

@@ -5,7 +5,7 @@ from conftest import ENGINE, ESTIMATOR
 from gaincal import pipeline as p
 
 LATENCY = 5
-ENGINE_SOURCES = ENGINE + ESTIMATOR
+ENGINE_SOURCES = list(dict.fromkeys(ENGINE + ESTIMATOR))
 
 
 def random_registers(rng):
