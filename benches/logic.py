@@ -89,13 +89,32 @@ def calibration_sets():
     sets["mismatched"] = [model.StageParameters(cs=141e-15, ota_gain=short_gain(0.015), vrefn=0.49, offset=offset,
                                                 hi=0.15 + 0.02 * (-1) ** index, lo=-0.15 + 0.02 * (-1) ** index)
                           for index, offset in enumerate(drawn)]
+    # equal references, which the twin can express, so its calibration must match bit for bit
+    sets["twin"] = [model.StageParameters(ota_gain=short_gain(short), offset=offset)
+                    for short, offset in zip(shorts, drawn)]
     return {name: replace(model.nominal(), stages=stages) for name, stages in sets.items()}
 
 
 def twin(parameters):
+    for stage in parameters.stages:
+        if stage.vrefp != parameters.vref or stage.vrefn != parameters.vref or stage.caltap != parameters.vref / 2:
+            raise BenchError("the twin needs references equal to vref and ladder taps at vref/2")
     stages = [pipeline.Stage(factor=stage.cf / stage.denominator(), ratio=stage.cs / stage.cf,
-                             threshold_hi=stage.hi, threshold_lo=stage.lo) for stage in parameters.stages]
+                             threshold_hi=stage.hi, threshold_lo=stage.lo, offset=stage.offset,
+                             offset_gain=(stage.cs + stage.cf + stage.cp) / stage.cf) for stage in parameters.stages]
     return pipeline.Pipeline(stages, (parameters.flash_lo, parameters.flash_mid, parameters.flash_hi))
+
+
+def engine_registers(name, output):
+    found = {"dp": [], "dm": [], "g": []}
+    for k, item, value in re.findall(r"^logic_tb: stage (\d) +(dp|dm|g) (\d+) exact", output, re.M):
+        found[item].append(int(value))
+    scale = re.findall(r"^logic_tb: scale (\d+)$", output, re.M)
+    starts = {int(k): int(n) for k, n in re.findall(r"^logic_tb: stage (\d) first sample (\d+)$", output, re.M)}
+    if any(len(values) != pipeline.STAGES for values in found.values()) or len(scale) != 1 or len(starts) != 6:
+        raise BenchError(f"{name}: the calibrated registers are not all printed")
+    found["s"] = int(scale[0])
+    return found, starts
 
 
 def clear_of_thresholds(pipe, inputs):
@@ -173,6 +192,15 @@ def main():
         if len(ratios) != 3 * pipeline.STAGES:
             raise BenchError(f"{name}: {len(ratios)} register ratios printed")
         print(f"{name}_worst_ratio_error = {max(abs(ratio - 1) for ratio in ratios):.5f}")
+
+    # the twin, given the conversion at which each stage's measurement began, finds the same registers
+    found, starts = engine_registers("twin", output)
+    expected = pipeline.calibrate_fixed(twin(parameters), first=starts)
+    mismatches = sum(int(a != b) for key in ("dp", "dm", "g") for a, b in zip(found[key], expected[key]))
+    mismatches += int(found["s"] != expected["s"])
+    checks += 3 * pipeline.STAGES + 1
+    failures += mismatches
+    print(f"twin_mismatches = {mismatches}")
 
     output = simulate(run, "reset", reset)
     unknown = summary("reset", output, "unknown_outputs")

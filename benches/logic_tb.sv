@@ -169,6 +169,8 @@ module logic_tb;
                 n = conversion_at($realtime * 1e-12) - Latency;
                 check(k >= 1 && k <= 6 && n >= 0, "a reading booked outside a stage calibration");
                 if (k >= 1 && k <= 6 && n >= 0) begin
+                    if (booked[k][0] + booked[k][1] + booked[k][2] + booked[k][3] == 0)
+                        $display("logic_tb: stage %0d first sample %0d", k, n);
                     booked[k][engine.sum_index]++;
                     setting = latched[k][n];
                     expected_dh = engine.booked[0] && !engine.booked[1];
@@ -339,6 +341,7 @@ module logic_tb;
                 end
             end
         end
+        $display("logic_tb: scale %0d", engine.scale);
         $display("logic_tb: step ratios %.5f to %.5f", lowest, highest);
         check(highest - lowest < spread, $sformatf("step ratios spread %.4f", highest - lowest));
     endtask

@@ -147,8 +147,8 @@ def output_code(x, gains):
     return np.clip(code, 0, 255).astype(int)
 
 
-def triangle(count, period, amplitude):
-    phase = ((np.arange(count) + 0.5) / period) % 1.0
+def triangle(count, period, amplitude, first=0):
+    phase = ((np.arange(first, first + count) + 0.5) / period) % 1.0
     return amplitude * (4 * np.abs(phase - 0.5) - 1)
 
 
@@ -162,26 +162,28 @@ def calibration_dither(stage):
     return TRIANGLE_AT_FLASH / 2.4 ** (STAGES - stage)
 
 
-def calibration_inputs(stage, vin=0.0, pairs=PAIRS, dither=None, period=TRIANGLE_PERIOD):
-    """Input of each of the 2 * pairs conversions of one cal_sign."""
+def calibration_inputs(stage, vin=0.0, pairs=PAIRS, dither=None, period=TRIANGLE_PERIOD, first=0):
+    """Input of each of the 2 * pairs conversions of one cal_sign, the first being conversion `first`."""
     if dither is None:
         dither = calibration_dither(stage)
-    return vin + triangle(2 * pairs, period, dither / 2)
+    return vin + triangle(2 * pairs, period, dither / 2, first)
 
 
-def calibration_sums(pipeline, stage, coefficients, vin=0.0, pairs=PAIRS, dither=None, period=TRIANGLE_PERIOD):
+def calibration_sums(pipeline, stage, coefficients, vin=0.0, pairs=PAIRS, dither=None, period=TRIANGLE_PERIOD,
+                     first=0):
     """Sums of the back-end readings of one stage's four settings, in engine format.
 
     Each pair of settings alternates in ABBA order over 2 * pairs conversions
     while the input carries a triangle of `dither` peak to peak (by default the
-    engine's scaled triangle). coefficients are the integer Dp and Dm registers
-    that rebuild B from the stages behind.
+    engine's scaled triangle). The cal_sign 0 block starts at conversion `first`
+    of the triangle and cal_sign 1 follows it. coefficients are the integer Dp
+    and Dm registers that rebuild B from the stages behind.
     """
     dp_reg, dm_reg = coefficients
     order = abba(pairs)
     sums = {}
     for cal_sign, settings in ((0, (0, 1)), (1, (0, -1))):
-        inputs = calibration_inputs(stage, vin, pairs, dither, period)
+        inputs = calibration_inputs(stage, vin, pairs, dither, period, first + 2 * pairs * cal_sign)
         for slot, forced in enumerate(settings):
             chosen = inputs[order == slot]
             hi, lo, flash, _ = pipeline.convert(chosen, calibrate=(stage, cal_sign, forced))
@@ -301,16 +303,19 @@ def correct_fixed(hi, lo, flash, registers):
     return np.clip(128 + y, 0, 255).astype(int)
 
 
-def calibrate_fixed(pipeline, vin=0.0, pairs=PAIRS, dither=None, period=TRIANGLE_PERIOD, offsets=None):
+def calibrate_fixed(pipeline, vin=0.0, pairs=PAIRS, dither=None, period=TRIANGLE_PERIOD, offsets=None, first=None):
     """Foreground calibration from stage 6 back to 1 through the estimator twin.
 
     The stages in front of the one measured pass, and the input carries the
-    scaled triangle unless `dither` fixes its peak to peak.
+    scaled triangle unless `dither` fixes its peak to peak. first maps a stage
+    to the conversion at which its measured block starts, for the triangle's phase.
     """
     registers = design_registers()
     for stage in range(STAGES, 0, -1):
         offset = vin if offsets is None else offsets[stage]
-        sums = calibration_sums(pipeline, stage, (registers["dp"], registers["dm"]), offset, pairs, dither, period)
+        start = 0 if first is None else first[stage]
+        sums = calibration_sums(pipeline, stage, (registers["dp"], registers["dm"]), offset, pairs, dither, period,
+                                start)
         dp, dm, gain, scale = estimate(stage, registers["g"], *sums)
         registers["dp"][stage - 1] = dp
         registers["dm"][stage - 1] = dm
