@@ -149,7 +149,7 @@ def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     run.mkdir(parents=True, exist_ok=True)
     logic = compile_bench(run, "logic_tb", [*MODEL, *ENGINE, "benches/logic_tb.sv"])
-    reset = compile_bench(run, "reset_tb", [*ENGINE, "benches/reset_tb.sv"])
+    reset = compile_bench(run, "reset_tb", ["benches/reset_tb.sv", *ENGINE])
 
     failures = 0
     checks = 0

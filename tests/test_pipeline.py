@@ -191,6 +191,9 @@ def test_calibration_dither_scales_with_stage():
     inputs = p.calibration_inputs(4)
     assert np.ptp(inputs) == pytest.approx(0.1875 / 2.4 ** 2, rel=0.05)
     assert abs(np.mean(inputs)) < 1e-12
+    # a block that starts half a period later sees the triangle inverted
+    np.testing.assert_allclose(p.calibration_inputs(4, first=32), -inputs, atol=1e-15)
+    np.testing.assert_allclose(p.calibration_inputs(4, first=64), inputs)
 
 
 @pytest.mark.xfail(strict=True, reason=(
