@@ -1,10 +1,11 @@
+import re
 import subprocess
 from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
-from conftest import ENGINE, ROOT
+from conftest import ENGINE, ESTIMATOR, ROOT
 
 from gaincal import model, pipeline, spectrum
 
@@ -29,7 +30,7 @@ def build(folder, top, sources):
 def images(tmp_path_factory):
     folder = tmp_path_factory.mktemp("model")
     return {
-        "adc": build(folder, "model_tb", [*MODEL, *ENGINE, "benches/model_tb.sv"]),
+        "adc": build(folder, "model_tb", [*MODEL, *dict.fromkeys(ENGINE + ESTIMATOR), "benches/model_tb.sv"]),
         "stage": build(folder, "model_stage_tb", [*MODEL, "tests/model_stage_tb.sv"]),
     }
 
@@ -53,6 +54,24 @@ def test_nominal_sndr_and_dnl(images, tmp_path):
     assert spectrum.sndr_db(design["sine"]) < exact_sndr - 0.2
 
 
+def test_calibration_from_design_registers(images, tmp_path):
+    records = model.run(tmp_path, model.nominal(), image=images["adc"], uncal=True, calibrate=True, sine=True,
+                        ramp=True)
+    calibrated = spectrum.sndr_db(records["sine"])
+    assert 47.8 < calibrated < 49.9
+    assert calibrated > spectrum.sndr_db(records["uncal"]) + 0.1
+    assert spectrum.dnl_lsb(records["ramp"]) < 0.5
+
+
+def test_calibration_with_three_sigma_offsets(images, tmp_path):
+    # 3 sigma of the 3.19 mV OTA offset limit, alternating in sign from stage to stage
+    offsets = [3 * 3.19e-3 * sign for sign in (1, -1, 1, -1, 1, -1)]
+    parameters = model.with_offsets(model.nominal(), offsets)
+    records = model.run(tmp_path, parameters, image=images["adc"], calibrate=True, sine=True, ramp=True)
+    assert spectrum.sndr_db(records["sine"]) > 46
+    assert spectrum.dnl_lsb(records["ramp"]) < 0.5
+
+
 def test_codes_match_numpy_twin(images, tmp_path):
     nominal = model.nominal()
     skip, count = 10, 600
@@ -62,6 +81,21 @@ def test_codes_match_numpy_twin(images, tmp_path):
     hi, lo, flash, _ = twin(nominal).convert(vin)
     expected = pipeline.correct_fixed(hi, lo, flash, pipeline.design_registers())
     np.testing.assert_array_equal(records["uncal"], expected)
+
+
+def test_calibrated_codes_match_numpy_twin(images, tmp_path):
+    # the record starts at a fixed conversion, after the calibration has ended
+    nominal = model.nominal()
+    skip, count = 3000, 600
+    records = model.run(tmp_path, nominal, image=images["adc"], calibrate=True, sine=True, sine_count=count,
+                        sine_skip=skip)
+    took = int(re.search(r"calibration took (\d+) conversions", (tmp_path / "model.log").read_text()).group(1))
+    assert took < skip - 10
+    times = (skip + np.arange(count)) * model.PERIOD + SAMPLE_DELAY
+    vin = nominal.vref * 10 ** (-1 / 20) * np.sin(2 * np.pi * model.coherent_frequency(count) * times)
+    hi, lo, flash, _ = twin(nominal).convert(vin)
+    expected = pipeline.correct_fixed(hi, lo, flash, pipeline.calibrate_fixed(twin(nominal)))
+    np.testing.assert_array_equal(records["sine"], expected)
 
 
 def test_exact_registers_match_numpy_twin():
@@ -184,3 +218,10 @@ def test_short_coefficient_file_fails(images, tmp_path):
 def test_missing_image_fails(tmp_path):
     with pytest.raises(model.ModelError, match="missing"):
         model.run(tmp_path, model.nominal(), image=tmp_path / "none.vvp", ramp=True)
+
+
+def test_relative_folder(images, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    records = model.run("relative", model.nominal(), image=images["adc"], coefficients=pipeline.design_registers(),
+                        ramp=True, ramp_count=100)
+    assert records["ramp"][0] == 0 and records["ramp"][-1] == 255
