@@ -18,9 +18,9 @@ ENGINE = ["rtl/gaincal_engine.sv", "rtl/gaincal_coefficients.sv", "rtl/gaincal_c
           "rtl/gaincal_estimator.sv", "rtl/gaincal_divider.sv"]
 OTA_OFFSET_SIGMA = 3.19e-3
 # a register may be this far from its exact value, and every Dp and Dm must share one scale within SPREAD.
-# The 0.75 step triangle never moves the readings of stages 5 and 6 across a flash threshold, so they
-# read 7 and 3 steps whatever their true values, and the stages in front inherit that scale
-TOLERANCE = 0.12
+# The stage-6 readings lie 1.4 steps out, near the edge of the band in which one step of triangle
+# averages them exactly, so offsets leave a few percent there, which the stages in front inherit
+TOLERANCE = 0.06
 SPREAD = 0.05
 # inputs this close to a threshold at any stage are left out of the cases
 MARGIN = 1e-6

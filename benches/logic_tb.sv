@@ -11,7 +11,7 @@ module logic_tb;
     localparam int  Latency = 5;
 
     localparam int  TrianglePeriod = 64;
-    localparam real TriangleSteps = 0.75;
+    localparam real TriangleSteps = 1.0;
     localparam int  CalibrationLimit = 4000;
     localparam int  MaxConversions = 8192;
     localparam int  Words = 19;

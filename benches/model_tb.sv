@@ -13,7 +13,7 @@ module model_tb;
 
     // calibration triangle
     localparam int  TrianglePeriod = 64;
-    localparam real TriangleSteps = 0.75;
+    localparam real TriangleSteps = 1.0;
     localparam real StageGain = 2.4;
     localparam int  CalibrationLimit = 4000;
 

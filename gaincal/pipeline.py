@@ -25,8 +25,9 @@ P_FRAC, P_WIDTH = 16, 27
 X_WIDTH = 26
 PAIRS = 64
 
-# calibration triangle: 0.75 flash step peak to peak at the flash, period 64 conversions
-TRIANGLE_AT_FLASH = 0.75 * FLASH_STEP
+# calibration triangle: one flash step peak to peak at the flash, period 64 conversions. A reading
+# averaged over exactly one step is unbiased wherever it lies between 0.5 and 1.5 steps from zero
+TRIANGLE_AT_FLASH = FLASH_STEP
 TRIANGLE_PERIOD = 64
 # 1 / beta of a stage, (Cs + Cf + Cp) / Cf, which carries the OTA offset to the residue
 OFFSET_GAIN = 3.0

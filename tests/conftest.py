@@ -8,8 +8,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-ENGINE = ["rtl/gaincal_engine.sv", "rtl/gaincal_coefficients.sv", "rtl/gaincal_correction.sv"]
 ESTIMATOR = ["rtl/gaincal_estimator.sv", "rtl/gaincal_divider.sv"]
+ENGINE = ["rtl/gaincal_engine.sv", "rtl/gaincal_coefficients.sv", "rtl/gaincal_correction.sv", *ESTIMATOR]
 
 
 class Icarus:

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from conftest import ENGINE, ESTIMATOR, ROOT
+from conftest import ENGINE, ROOT
 
 from gaincal import model, pipeline, spectrum
 
@@ -30,7 +30,7 @@ def build(folder, top, sources):
 def images(tmp_path_factory):
     folder = tmp_path_factory.mktemp("model")
     return {
-        "adc": build(folder, "model_tb", [*MODEL, *dict.fromkeys(ENGINE + ESTIMATOR), "benches/model_tb.sv"]),
+        "adc": build(folder, "model_tb", [*MODEL, *ENGINE, "benches/model_tb.sv"]),
         "stage": build(folder, "model_stage_tb", [*MODEL, "tests/model_stage_tb.sv"]),
     }
 

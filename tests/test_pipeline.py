@@ -148,9 +148,9 @@ def offset_cases():
     return cases
 
 
-# the stage-6 readings sit 1.4 steps out, inside the flash's open outer bins, which the 0.75 step
-# triangle never leaves, so D6 reads 3 steps; every coefficient in front inherits that scale and
-# the output scale absorbs it, so the bounds are a common scale within 10% and a spread within 3%
+# offsets move the stage-6 readings (1.4 steps out, in the flash's open outer bins) toward the edge
+# of the band in which one step of triangle still averages them exactly, so the bounds are 5% on a
+# step and 3% on their spread and on a gain
 @pytest.mark.parametrize("seed, offsets", offset_cases())
 def test_calibration_with_ota_offsets(seed, offsets):
     pipe = offset_pipeline(seed, offsets)
@@ -159,9 +159,9 @@ def test_calibration_with_ota_offsets(seed, offsets):
     registers = p.calibrate_fixed(pipe)
     dp, dm, gains = pipe.exact_coefficients()
     steps = np.concatenate([np.array(registers["dp"]) / dp, np.array(registers["dm"]) / dm]) / 2 ** p.D_FRAC
-    assert np.all(np.abs(steps - 1) < 0.10)
+    assert np.all(np.abs(steps - 1) < 0.05)
     assert np.ptp(steps) < 0.03
-    assert np.all(np.abs(np.array(registers["g"]) / 2 ** p.G_FRAC / gains - 1) < 0.10)
+    assert np.all(np.abs(np.array(registers["g"]) / 2 ** p.G_FRAC / gains - 1) < 0.03)
     ramp = np.linspace(-1.02 * p.VREF, 1.02 * p.VREF, 256 * 100)
     missing, dnl = histogram_dnl(p.correct_fixed(*pipe.convert(ramp)[:3], registers))
     assert missing == 0
@@ -171,7 +171,7 @@ def test_calibration_with_ota_offsets(seed, offsets):
 def test_same_sign_offsets_overrange_stage_6():
     pipe = offset_pipeline(0, [3 * OTA_OFFSET_SIGMA] * p.STAGES)
     assert p.calibration_residues(pipe, 6)[5] > p.VREF
-    assert p.calibration_residues(offset_pipeline(0, [0.0] * p.STAGES), 6)[5] < 0.9 * p.VREF
+    assert p.calibration_residues(offset_pipeline(0, [0.0] * p.STAGES), 6)[5] < 0.95 * p.VREF
 
 
 def test_pass_state_gains_one():
@@ -186,10 +186,10 @@ def test_pass_state_gains_one():
 
 
 def test_calibration_dither_scales_with_stage():
-    assert p.calibration_dither(6) == pytest.approx(0.1875)
-    assert p.calibration_dither(1) == pytest.approx(0.1875 / 2.4 ** 5)
+    assert p.calibration_dither(6) == pytest.approx(0.25)
+    assert p.calibration_dither(1) == pytest.approx(0.25 / 2.4 ** 5)
     inputs = p.calibration_inputs(4)
-    assert np.ptp(inputs) == pytest.approx(0.1875 / 2.4 ** 2, rel=0.05)
+    assert np.ptp(inputs) == pytest.approx(0.25 / 2.4 ** 2, rel=0.05)
     assert abs(np.mean(inputs)) < 1e-12
     # a block that starts half a period later sees the triangle inverted
     np.testing.assert_allclose(p.calibration_inputs(4, first=32), -inputs, atol=1e-15)

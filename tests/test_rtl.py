@@ -5,7 +5,6 @@ from conftest import ENGINE, ESTIMATOR
 from gaincal import pipeline as p
 
 LATENCY = 5
-ENGINE_SOURCES = list(dict.fromkeys(ENGINE + ESTIMATOR))
 
 
 def random_registers(rng):
@@ -38,7 +37,7 @@ def stimulus_lines(hi, lo, flash):
 
 
 def run_engine(icarus, tmp_path, hi, lo, flash, registers=None):
-    image = icarus.build("engine", ["tests/engine_tb.sv", *ENGINE_SOURCES])
+    image = icarus.build("engine", ["tests/engine_tb.sv", *ENGINE])
     stimulus = tmp_path / "stimulus.txt"
     stimulus.write_text("\n".join(stimulus_lines(hi, lo, flash)) + "\n")
     result = tmp_path / "result.txt"
@@ -91,7 +90,7 @@ def test_rtl_outputs_known_from_reset(icarus, tmp_path):
 
 
 def test_rtl_garbled_stimulus_fails(icarus, tmp_path):
-    image = icarus.build("engine", ["tests/engine_tb.sv", *ENGINE_SOURCES])
+    image = icarus.build("engine", ["tests/engine_tb.sv", *ENGINE])
     stimulus = tmp_path / "stimulus.txt"
     stimulus.write_text("1 2 3\n4 five 6\n")
     run = icarus.run(image, f"+stimulus:{stimulus}", f"+result:{tmp_path / 'result.txt'}")
@@ -141,7 +140,7 @@ def test_rtl_estimator_matches_twin(icarus, tmp_path):
 
 
 def run_calibration(icarus, tmp_path, edges=2600, start=3):
-    image = icarus.build("engine", ["tests/engine_tb.sv", *ENGINE_SOURCES])
+    image = icarus.build("engine", ["tests/engine_tb.sv", *ENGINE])
     rng = np.random.default_rng(7)
     hi, lo, flash = random_decisions(rng, edges)
     stimulus = tmp_path / "stimulus.txt"
