@@ -17,6 +17,9 @@ module model_tb;
     localparam real StageGain = 2.4;
     localparam int  CalibrationLimit = 4000;
 
+    // ramp overdrive: offsets of a few LSB must still leave both end codes in the record
+    localparam real RampEnd = 1.05;
+
     localparam int  Words = 19;
 
     logic       ph1 = 1'b0, ph1e = 1'b0, ph2 = 1'b0, ph2e = 1'b0;
@@ -110,7 +113,7 @@ module model_tb;
             Sine:
                 return vref * 10 ** (sine_dbfs / 20) * $sin(2 * 3.141592653589793 * sine_hz * (n * Period + SampleDelay));
             Ramp:
-                return vref * (-1.02 + 2.04 * (n - ramp_first) / (ramp_count - 1));
+                return vref * (-RampEnd + 2 * RampEnd * (n - ramp_first) / (ramp_count - 1));
             Triangle:
                 if (cal_stage >= 1 && cal_stage <= 6)
                     return triangle(n, TriangleSteps * vref / 2 / StageGain ** (6 - cal_stage));
