@@ -27,11 +27,11 @@ xdut inp inn oap oan outp outn vrefp vrefn vcm vcalh vcall vcmi vbp vbpc vbnc vb
 + low high low high high low low high
 + low high low high low high low high high low vdd 0 mdac_core
 
-* dc feedback for the operating point, which holds the OTA offset of a mismatch sample to twice
-* itself at the outputs, as in the ota_offset bench. They are noiseless, because the stage has no
+* operating point: the summing nodes sit near vcmi, and a weak dc feedback holds the OTA offset of
+* a mismatch sample to 11 times itself at the outputs. They are noiseless, because the stage has no
 * such path. Switch leakage of a few pA rules out larger values
-rfeedback_p outp xdut.sump 1g noisy=0
-rfeedback_n outn xdut.sumn 1g noisy=0
+rfeedback_p outp xdut.sump 10g noisy=0
+rfeedback_n outn xdut.sumn 10g noisy=0
 rsump xdut.sump vcmi 1g noisy=0
 rsumn xdut.sumn vcmi 1g noisy=0
 
