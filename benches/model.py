@@ -150,11 +150,11 @@ def amplifier(run):
     return noise, 10 ** (gain_db / 20), total * (1 - (1 + CS / CF) * beta)
 
 
-def model_parameters(figures, ota_gain, parasitic, noise, seed):
+def model_parameters(figures, ota_gain, parasitic, noise, seed, sample):
     stage = parameters.stage_from_fit(figures["gain"], figures["step_plus"], figures["step_minus"],
                                       figures["offset"], figures["hi"], figures["lo"], ota_gain, parasitic, noise,
                                       calibration=(figures["cal_plus"], figures["cal_minus"]))
-    stages = parameters.mismatched(stage, seed, OTA_OFFSET_SIGMA, COMPARATOR_SIGMA)
+    stages = parameters.mismatched(stage, seed, OTA_OFFSET_SIGMA, COMPARATOR_SIGMA, measured_first=sample)
     flash = COMPARATOR_SIGMA * np.random.default_rng([seed, 7]).standard_normal(3)
     return model.ModelParameters(stages=stages, flash_hi=VREF / 2 + flash[0], flash_mid=flash[1],
                                  flash_lo=-VREF / 2 + flash[2], seed=seed)
@@ -165,7 +165,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
     # a corner run is no mismatch sample and has no seed, so its model draws with seed 0
-    seed = int(os.environ["SIGNOFF_SEED"] or 0)
+    sample = bool(os.environ["SIGNOFF_SEED"])
+    seed = int(os.environ["SIGNOFF_SEED"]) if sample else 0
 
     block = block_bench(run, vdd)
     figures = stage_figures(block)
@@ -178,10 +179,12 @@ def main():
     print(f"ota_gain_db = {20 * np.log10(ota_gain):.2f}")
     print(f"cp_ff = {parasitic * 1e15:.2f}")
 
-    records = model.run(run / "model", model_parameters(figures, ota_gain, parasitic, noise, seed),
+    records = model.run(run / "model", model_parameters(figures, ota_gain, parasitic, noise, seed, sample),
                         uncal=True, calibrate=True, sine=True, ramp=True)
     print(f"sndr_uncal_db = {spectrum.sndr_db(records['uncal']):.3f}")
     print(f"sndr_db = {spectrum.sndr_db(records['sine']):.3f}")
+    print(f"ramp_low_hits = {int(np.sum(records['ramp'] == 0))}")
+    print(f"ramp_high_hits = {int(np.sum(records['ramp'] == 255))}")
     print(f"dnl_lsb = {spectrum.dnl_lsb(records['ramp']):.4f}", flush=True)
 
 

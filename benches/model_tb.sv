@@ -17,8 +17,8 @@ module model_tb;
     localparam real StageGain = 2.4;
     localparam int  CalibrationLimit = 4000;
 
-    // ramp overdrive: offsets of a few LSB must still leave both end codes in the record
-    localparam real RampEnd = 1.05;
+    // ramp overdrive: converter offsets of several LSB must still leave both end codes in the record
+    localparam real RampEnd = 1.10;
 
     localparam int  Words = 19;
 

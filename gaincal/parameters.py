@@ -14,9 +14,9 @@ STAGES = 6
 LADDER_TAP = 0.25
 BOLTZMANN = 1.380649e-23
 
-# sky130_fd_pr__cap_mim_m3_1 in the kit's device models draws each capacitor with a relative
-# sigma of 2.8% um / sqrt(W L); the array unit is 3 um by 3 um
-UNIT_SIGMA = 0.028 / 3.0
+# the kit's combined device models give sky130_fd_pr__cap_mim_m3_1 an area mismatch of
+# sw_mm_cmim / sqrt(W L), with sw_mm_cmim 0.47% um; the array unit is 3 um by 3 um
+UNIT_SIGMA = 0.0047 / 3.0
 
 
 class ParameterError(ValueError):
@@ -59,20 +59,27 @@ def input_noise(output_noise, gain, temperature):
     return float(np.sqrt(sampled + (output_noise / gain) ** 2))
 
 
-def mismatched(stage, seed, offset_sigma, comparator_sigma, stages=STAGES):
+def mismatched(stage, seed, offset_sigma, comparator_sigma, measured_first=False, stages=STAGES):
     """Six stages drawn about one measured stage, fixed by seed.
 
     Every capacitor unit of both sides gets its own draw, and each stage's differential cs and cf
-    are the means of the sides. Each stage adds an OTA offset of offset_sigma. Stage 1 keeps its
-    measured thresholds, and the others add a comparator offset of comparator_sigma.
+    are the means of the sides. Each stage adds an OTA offset of offset_sigma, and stages 2 to 6
+    a comparator offset of comparator_sigma. With measured_first, the measured stage already
+    carries a mismatch sample of its own: stage 1 keeps it as it is, and stages 2 to 6 draw their
+    offsets about zero, because the sample's measured offset holds that sample's draw.
     """
     rng = np.random.default_rng(seed)
     drawn = []
     for index in range(stages):
         units = 1 + UNIT_SIGMA * rng.standard_normal((2, UNITS_CS + UNITS_CF))
-        cs = stage.cs * units[:, :UNITS_CS].mean()
-        cf = stage.cf * units[:, UNITS_CS:].mean()
-        thresholds = comparator_sigma * rng.standard_normal(2) if index else np.zeros(2)
-        drawn.append(replace(stage, cs=cs, cf=cf, offset=stage.offset + offset_sigma * rng.standard_normal(),
-                             hi=stage.hi + thresholds[0], lo=stage.lo + thresholds[1]))
+        offset = offset_sigma * rng.standard_normal()
+        thresholds = comparator_sigma * rng.standard_normal(2)
+        if index == 0 and measured_first:
+            drawn.append(stage)
+            continue
+        base = 0.0 if measured_first else stage.offset
+        if index == 0:
+            thresholds[:] = 0.0
+        drawn.append(replace(stage, cs=stage.cs * units[:, :UNITS_CS].mean(), cf=stage.cf * units[:, UNITS_CS:].mean(),
+                             offset=base + offset, hi=stage.hi + thresholds[0], lo=stage.lo + thresholds[1]))
     return drawn

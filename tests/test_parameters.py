@@ -77,3 +77,18 @@ def test_mismatch_is_seeded_and_sized_by_the_kit():
     assert all(s.hi == stage.hi and s.lo == stage.lo for s in first)
     later = np.array([p.mismatched(stage, seed, 3e-3, 15e-3)[3].hi for seed in range(300)]) - stage.hi
     assert np.std(later) == pytest.approx(15e-3, rel=0.12)
+
+
+def test_a_mismatch_sample_keeps_its_measured_stage_and_shares_no_offset():
+    stage = known_stage()
+    samples = [p.mismatched(stage, seed, 3e-3, 15e-3, measured_first=True) for seed in range(400)]
+    assert all(drawn[0] == stage for drawn in samples)
+    offsets = np.array([[s.offset for s in drawn[1:]] for drawn in samples])
+    assert np.mean(offsets) == pytest.approx(0.0, abs=3e-4)
+    assert np.std(offsets) == pytest.approx(3e-3, rel=0.06)
+    # stages 2 and 3 are independent
+    assert abs(np.corrcoef(offsets[:, 0], offsets[:, 1])[0, 1]) < 0.15
+
+
+def test_unit_sigma_is_the_kit_figure_for_a_3_um_unit():
+    assert p.UNIT_SIGMA == pytest.approx(0.0047 / 3)
