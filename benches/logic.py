@@ -202,6 +202,23 @@ def main():
     failures += mismatches
     print(f"twin_mismatches = {mismatches}")
 
+    # the first valid code after calibration is the twin's code for that conversion's input
+    first = re.findall(r"^logic_tb: first valid code (\d+) for input (\S+)$", output, re.M)
+    if len(first) != 1:
+        raise BenchError("twin: no first valid code after calibration")
+    code, level = int(first[0][0]), float(first[0][1])
+    pipe = twin(parameters)
+    if clear_of_thresholds(pipe, np.array([level])).size != 1:
+        raise BenchError(f"twin: input {level} of the first valid code lies on a threshold")
+    expected_code = int(pipeline.correct_fixed(*pipe.convert([level])[:3], expected)[0])
+    checks += 1
+    failures += int(code != expected_code)
+    print(f"twin_first_code = {code}")
+    print(f"twin_first_code_expected = {expected_code}")
+
+    # cal_start held, coef_load held over the end of calibration, cal_start on a load's last edge
+    bench("handshakes", ideal, f"+handshakes:{run / 'loaded.hex'}")
+
     output = simulate(run, "reset", reset)
     unknown = summary("reset", output, "unknown_outputs")
 

@@ -94,6 +94,7 @@ module logic_tb;
 
     // input source, set ahead of stage 1's sampling instant of each conversion
     real levels [0:MaxConversions-1];
+    real applied [0:MaxConversions-1];
     logic triangle_on = 1'b0;
 
     function automatic real triangle(input int n, input real peak_to_peak);
@@ -112,6 +113,7 @@ module logic_tb;
                 vin = triangle(n, TriangleSteps * adc.vref / 2 / 2.4 ** (6 - cal_stage));
             else
                 vin = levels[n];
+            applied[n] = vin;
         end
     end
 
@@ -212,24 +214,67 @@ module logic_tb;
         end
     end
 
+    // valid low from the edge that accepts cal_start until the pipeline has refilled after cal_done
+    int edges_after_busy = MaxConversions;
+
+    always @(negedge clk) begin
+        if (monitoring) begin
+            if (cal_busy)
+                edges_after_busy = 0;
+            else if (edges_after_busy < MaxConversions)
+                edges_after_busy++;
+            if (cal_busy || edges_after_busy <= Latency)
+                check(valid === 1'b0, $sformatf("valid %b with code %0d, %0d edges after cal_busy",
+                                                 valid, code, edges_after_busy));
+        end
+    end
+
+    task automatic expect_status(input logic busy, input logic done, input string moment);
+        check(cal_busy === busy && cal_done === done,
+              $sformatf("cal_busy %b, cal_done %b %s (expected %b, %b)", cal_busy, cal_done, moment, busy, done));
+    endtask
+
+    task automatic wait_done(input string moment);
+        int start;
+        start = conversion_at($realtime * 1e-12);
+        while (cal_done !== 1'b1) begin
+            @(negedge clk);
+            if (conversion_at($realtime * 1e-12) - start > CalibrationLimit)
+                $fatal(1, "logic_tb: no cal_done within %0d conversions %s", CalibrationLimit, moment);
+        end
+    endtask
+
     // coefficient load, one bit a clk edge while coef_load is high
-    task automatic load_coefficients(input string path);
+    // with start_on_last, cal_start rises with the last bit and stays high one edge after the load
+    task automatic load_coefficients(input string path, input logic start_on_last, output logic [371:0] loaded);
         logic [23:0] words [0:Words-1];
+        int width;
         for (int index = 0; index < Words; index++)
             words[index] = 24'bx;
         $readmemh(path, words);
         for (int index = 0; index < Words; index++)
             if ($isunknown(words[index]))
                 $fatal(1, "logic_tb: %s has fewer than %0d words", path, Words);
+        loaded = '0;
         @(negedge clk);
         coef_load = 1'b1;
-        for (int index = 0; index < Words; index++)
-            for (int bit_index = (index < 12 ? 20 : (index < 18 ? 18 : 24)) - 1; bit_index >= 0; bit_index--) begin
+        for (int index = 0; index < Words; index++) begin
+            width = index < 12 ? 20 : (index < 18 ? 18 : 24);
+            for (int bit_index = width - 1; bit_index >= 0; bit_index--) begin
                 coef_data = words[index][bit_index];
+                loaded = {loaded[370:0], coef_data};
+                if (start_on_last && index == Words - 1 && bit_index == 0)
+                    cal_start = 1'b1;
                 @(negedge clk);
+                check(!cal_done, "cal_done high during a coefficient load");
             end
+        end
         coef_load = 1'b0;
         coef_data = 1'b0;
+        if (start_on_last) begin
+            @(negedge clk);
+            cal_start = 1'b0;
+        end
     endtask
 
     // conversions with known codes: one "input code" pair a line
@@ -299,18 +344,19 @@ module logic_tb;
         cal_start = 1'b0;
         check(cal_busy && !cal_done && cal_stage == 3'd6, "cal_start did not start stage 6");
         start = conversion_at($realtime * 1e-12);
-        while (cal_done !== 1'b1) begin
-            @(negedge clk);
-            if (conversion_at($realtime * 1e-12) - start > CalibrationLimit)
-                $fatal(1, "logic_tb: no cal_done within %0d conversions", CalibrationLimit);
-        end
+        wait_done("");
         $display("logic_tb: calibration took %0d conversions", conversion_at($realtime * 1e-12) - start);
         triangle_on = 1'b0;
 
-        // cal_done holds and the lines stay released
-        repeat (20) begin
+        // cal_done holds, the lines stay released, and valid returns once the pipeline has refilled
+        for (int edge_index = 1; edge_index <= 20; edge_index++) begin
             @(negedge clk);
             check(cal_done && !cal_busy, "cal_done did not hold after calibration");
+            if (edge_index == Latency) begin
+                check(valid === 1'b1, "no valid code once the pipeline had refilled after calibration");
+                $display("logic_tb: first valid code %0d for input %.12f", code,
+                         applied[conversion_at($realtime * 1e-12) - Latency]);
+            end
         end
         monitoring = 1'b0;
 
@@ -346,8 +392,70 @@ module logic_tb;
         check(highest - lowest < spread, $sformatf("step ratios spread %.4f", highest - lowest));
     endtask
 
+    // cal_start and coef_load at awkward moments
+    task automatic handshakes(input string path);
+        logic [371:0] held, loaded;
+
+        triangle_on = 1'b1;
+        monitoring = 1'b1;
+
+        // cal_start held high runs one calibration, and cal_done holds
+        @(negedge clk);
+        expect_status(1'b0, 1'b0, "before cal_start");
+        cal_start = 1'b1;
+        @(negedge clk);
+        expect_status(1'b1, 1'b0, "after cal_start rose and stayed high");
+        wait_done("with cal_start held");
+        repeat (50) begin
+            @(negedge clk);
+            expect_status(1'b0, 1'b1, "with cal_start held after calibration");
+        end
+        cal_start = 1'b0;
+
+        // coef_load raised while calibrating and held past the end shifts nothing
+        @(negedge clk);
+        cal_start = 1'b1;
+        @(negedge clk);
+        cal_start = 1'b0;
+        expect_status(1'b1, 1'b0, "after the second cal_start");
+        repeat (100)
+            @(negedge clk);
+        coef_load = 1'b1;
+        wait_done("with coef_load raised");
+        held = engine.coefficients.chain;
+        for (int edge_index = 1; edge_index <= 100; edge_index++) begin
+            coef_data = edge_index % 3 == 0;
+            @(negedge clk);
+            expect_status(1'b0, 1'b1, "with coef_load held after calibration");
+            if (edge_index >= Latency)
+                check(valid === 1'b1, "valid low with a refused coef_load held after calibration");
+        end
+        check(engine.coefficients.chain === held, "a coef_load held over the end of calibration shifted the registers");
+        coef_load = 1'b0;
+        coef_data = 1'b0;
+        repeat (2) begin
+            @(negedge clk);
+            expect_status(1'b0, 1'b1, "after coef_load fell");
+        end
+        check(engine.coefficients.chain === held, "registers changed after coef_load fell");
+        triangle_on = 1'b0;
+
+        // a full load with cal_start on its last edge loads, refuses the start and clears cal_done
+        load_coefficients(path, 1'b1, loaded);
+        check(engine.coefficients.chain === loaded, "registers differ from the load that met cal_start");
+        expect_status(1'b0, 1'b0, "after a load that met cal_start");
+        repeat (50) begin
+            @(negedge clk);
+            expect_status(1'b0, 1'b0, "after a load that met cal_start");
+        end
+        check(engine.coefficients.chain === loaded, "registers changed after the load that met cal_start");
+        check(valid === 1'b1, "no valid code after the load that met cal_start");
+        monitoring = 1'b0;
+    endtask
+
     initial begin
-        string params, coefficients, cases, expected;
+        string params, coefficients, cases, expected, handshake;
+        logic [371:0] loaded;
         real   tolerance, spread;
 
         if (!$value$plusargs("params:%s", params))
@@ -362,11 +470,13 @@ module logic_tb;
         rst_n = 1'b1;
 
         if ($value$plusargs("coefficients:%s", coefficients))
-            load_coefficients(coefficients);
+            load_coefficients(coefficients, 1'b0, loaded);
         if ($value$plusargs("cases:%s", cases))
             convert_cases(cases);
         if ($value$plusargs("calibrate:%s", expected))
             calibrate(expected, tolerance, spread);
+        if ($value$plusargs("handshakes:%s", handshake))
+            handshakes(handshake);
 
         $display("logic_tb: checks = %0d", checks);
         $display("logic_tb: failures = %0d", failures);

@@ -34,9 +34,31 @@ module gaincal_engine (
     logic [17:0]      estimate_gain;
     logic [23:0]      estimate_scale;
 
+    // handshakes
+    // a coef_load still high when a calibration ends is ignored until it has been seen low,
+    // so a load that was refused during the calibration never resumes halfway through its bits
+    logic cal_start_q;
+    logic load_blocked;
+    logic loading;
+    logic starting;
+    logic idle;
+
+    assign loading = coef_load && !cal_busy && !load_blocked;
+    assign starting = idle && cal_start && !cal_start_q && !coef_load;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            cal_start_q <= 1'b0;
+            load_blocked <= 1'b0;
+        end else begin
+            cal_start_q <= cal_start;
+            load_blocked <= cal_busy || (load_blocked && coef_load);
+        end
+    end
+
     gaincal_coefficients coefficients (
         .clk, .rst_n,
-        .shift(coef_load && !cal_busy), .shift_data(coef_data),
+        .shift(loading), .shift_data(coef_data),
         .write, .write_stage(cal_stage),
         .write_dp(estimate_dp), .write_dm(estimate_dm), .write_gain(estimate_gain),
         .write_scale(cal_stage == 3'd1), .write_scale_value(estimate_scale),
@@ -84,7 +106,8 @@ module gaincal_engine (
         .dp, .dm, .scale, .code(code_next)
     );
 
-    // a coefficient load restarts the fill, so no code made with half-loaded registers is valid
+    // a load or a calibration restarts the fill, because the samples in the pipeline were
+    // corrected with half-loaded registers or taken with stages forced or passing
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             code <= 8'd0;
@@ -92,7 +115,7 @@ module gaincal_engine (
             fill <= 3'd0;
         end else begin
             code <= code_next;
-            if (coef_load && !cal_busy) begin
+            if (loading || starting || cal_busy) begin
                 valid <= 1'b0;
                 fill <= 3'd0;
             end else begin
@@ -123,6 +146,7 @@ module gaincal_engine (
     assign last_stage = (cal_stage == 3'd1);
     assign write = (state == Wait) && !estimator_start && !estimator_busy && estimator_done;
     assign finishing = write && last_stage;
+    assign idle = (state == Idle);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -136,7 +160,9 @@ module gaincal_engine (
             estimator_start <= 1'b0;
             case (state)
                 Idle: begin
-                    if (cal_start && !coef_load) begin
+                    if (loading)
+                        cal_done <= 1'b0;
+                    if (starting) begin
                         cal_stage <= 3'd6;
                         cal_busy <= 1'b1;
                         cal_done <= 1'b0;
