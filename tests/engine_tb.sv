@@ -24,9 +24,9 @@ module engine_tb;
     wire [43:0] outputs = {code, valid, cal_busy, cal_done, cal_stage,
                            force_en, force_dh, force_dl, cal_en, cal_sign};
 
-    string  coefficients_path, stimulus_path, result_path;
-    integer stimulus, result, status, line, start_line;
-    integer hi_value, lo_value, flash_value;
+    string  coefficients_path, stimulus_path, result_path, registers_path, text;
+    integer stimulus, result, registers, status, line, start_line;
+    integer hi_value, lo_value, flash_value, start_value, load_value, data_value;
     logic [23:0] words [0:18];
 
     function automatic int word_width(input int index);
@@ -42,6 +42,9 @@ module engine_tb;
         if (stimulus == 0)
             $fatal(1, "engine_tb: cannot open %s", stimulus_path);
         result = $fopen(result_path, "w");
+        registers = 0;
+        if ($value$plusargs("registers:%s", registers_path))
+            registers = $fopen(registers_path, "w");
 
         // reset
         #5 rst_n = 1'b0;
@@ -64,23 +67,33 @@ module engine_tb;
             coef_load = 1'b0;
         end
 
-        // one line a clock edge: hi, lo and flash as set before that edge
+        // one line a clock edge: hi, lo and flash as set before that edge,
+        // optionally followed by cal_start, coef_load and coef_data
         line = 0;
-        while (!$feof(stimulus)) begin
-            status = $fscanf(stimulus, "%d %d %d\n", hi_value, lo_value, flash_value);
-            if (status != 3)
+        while ($fgets(text, stimulus)) begin
+            status = $sscanf(text, "%d %d %d %d %d %d", hi_value, lo_value, flash_value,
+                             start_value, load_value, data_value);
+            if (status != 3 && status != 6)
                 $fatal(1, "engine_tb: garbled line in %s", stimulus_path);
             hi = hi_value[5:0];
             lo = lo_value[5:0];
             flash = flash_value[2:0];
-            cal_start = (line == start_line);
+            cal_start = (line == start_line) || (status == 6 && start_value != 0);
+            coef_load = status == 6 && load_value != 0;
+            coef_data = status == 6 && data_value != 0;
             #50 clk = 1'b1;
             #1 $fdisplay(result, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", code, valid,
                          $countbits(outputs, 1'bx, 1'bz), cal_busy, cal_done, cal_stage,
                          force_en, force_dh, force_dl, cal_en, cal_sign);
+            if (registers != 0)
+                $fdisplay(registers, "%h", dut.coefficients.chain);
             #49 clk = 1'b0;
             line++;
         end
+        if (line == 0)
+            $fatal(1, "engine_tb: %s holds no lines", stimulus_path);
+        if (registers != 0)
+            $fclose(registers);
         $fclose(result);
         $finish;
     end

@@ -97,6 +97,12 @@ def test_rtl_garbled_stimulus_fails(icarus, tmp_path):
     assert run.returncode != 0
     run = icarus.run(image, f"+stimulus:{tmp_path / 'absent.txt'}", f"+result:{tmp_path / 'result.txt'}")
     assert run.returncode != 0
+    stimulus.write_text("1 2 3 0 1 0\n1 2 3 0 1\n")
+    run = icarus.run(image, f"+stimulus:{stimulus}", f"+result:{tmp_path / 'result.txt'}")
+    assert run.returncode != 0
+    stimulus.write_text("")
+    run = icarus.run(image, f"+stimulus:{stimulus}", f"+result:{tmp_path / 'result.txt'}")
+    assert run.returncode != 0
 
 
 def estimator_cases(rng):
@@ -205,3 +211,90 @@ def test_rtl_calibration_sequence(icarus, tmp_path):
         signs = [sign for sign, _ in settings]
         assert signs[first - 1:first + 127] == [0] * 128
         assert signs[first + 127:first + 255] == [1] * 128
+
+
+def word(bits):
+    return int("".join(map(str, bits[::-1])), 2)
+
+
+def run_controls(icarus, tmp_path, controls, seed=7):
+    """Random decisions, with cal_start, coef_load and coef_data set per edge; rows and register chains."""
+    image = icarus.build("engine", ["tests/engine_tb.sv", *ENGINE])
+    hi, lo, flash = random_decisions(np.random.default_rng(seed), len(controls))
+    stimulus = tmp_path / "stimulus.txt"
+    stimulus.write_text("".join(f"{word(h)} {word(l)} {word(f)} {start} {load} {data}\n"
+                                for h, l, f, (start, load, data) in zip(hi, lo, flash, controls)))
+    result = tmp_path / "result.txt"
+    chains = tmp_path / "registers.txt"
+    run = icarus.run(image, f"+stimulus:{stimulus}", f"+result:{result}", f"+registers:{chains}")
+    assert run.returncode == 0, run.stdout + run.stderr
+    rows = np.array([[int(value) for value in line.split()] for line in result.read_text().split("\n")[2:]
+                     if line.strip()])
+    registers = [int(line, 16) for line in chains.read_text().split()]
+    assert len(rows) == len(registers) == len(controls)
+    return rows, registers
+
+
+def calibration_end(icarus, tmp_path, edges=2700, start=10):
+    controls = np.zeros((edges, 3), dtype=int)
+    controls[start, 0] = 1
+    rows, _ = run_controls(icarus, tmp_path, controls)
+    return np.flatnonzero(rows[:, 4])[0]
+
+
+def test_rtl_valid_low_from_cal_start_until_refilled(icarus, tmp_path):
+    controls = np.zeros((2700, 3), dtype=int)
+    controls[10, 0] = 1
+    rows, _ = run_controls(icarus, tmp_path, controls)
+    valid, busy, done = rows[:, 1], rows[:, 3], rows[:, 4]
+    finish = np.flatnonzero(done)[0]
+    assert finish < len(rows) - 20
+    assert np.all(busy[10:finish] == 1) and np.all(busy[finish:] == 0)
+    assert np.all(valid[LATENCY - 1:10] == 1)
+    assert np.all(valid[10:finish + LATENCY] == 0)
+    assert np.all(valid[finish + LATENCY:] == 1)
+
+
+def test_rtl_held_cal_start_calibrates_once(icarus, tmp_path):
+    controls = np.zeros((2700, 3), dtype=int)
+    controls[10:, 0] = 1
+    rows, _ = run_controls(icarus, tmp_path, controls)
+    busy, done = rows[:, 3], rows[:, 4]
+    active = np.flatnonzero(busy)
+    assert active[0] == 10 and np.all(np.diff(active) == 1)
+    finish = active[-1] + 1
+    assert finish < len(rows) - 20
+    assert np.all(done[:finish] == 0) and np.all(done[finish:] == 1)
+
+
+def test_rtl_load_held_over_calibration_end_is_ignored(icarus, tmp_path):
+    controls = np.zeros((2700, 3), dtype=int)
+    controls[10, 0] = 1
+    controls[200:, 1] = 1
+    controls[200:, 2] = np.arange(2500) % 3 == 0
+    rows, registers = run_controls(icarus, tmp_path, controls)
+    valid, busy, done = rows[:, 1], rows[:, 3], rows[:, 4]
+    finish = np.flatnonzero(done)[0]
+    assert finish < len(rows) - 100
+    assert np.all(busy[finish:] == 0) and np.all(done[finish:] == 1)
+    assert registers[-1] == registers[finish]
+    assert np.all(valid[finish + LATENCY:] == 1)
+
+
+def test_rtl_cal_start_on_last_load_edge_is_refused(icarus, tmp_path):
+    finish = calibration_end(icarus, tmp_path)
+    bits = np.random.default_rng(3).integers(0, 2, 372)
+    first = finish + 20
+    last = first + len(bits) - 1
+    controls = np.zeros((last + 60, 3), dtype=int)
+    controls[10, 0] = 1
+    controls[first:last + 1, 1] = 1
+    controls[first:last + 1, 2] = bits
+    controls[last:last + 2, 0] = 1
+    rows, registers = run_controls(icarus, tmp_path, controls)
+    valid, busy, done = rows[:, 1], rows[:, 3], rows[:, 4]
+    assert np.all(done[finish:first] == 1)
+    assert np.all(done[first:] == 0) and np.all(busy[finish:] == 0)
+    loaded = int("".join(map(str, bits)), 2)
+    assert registers[last] == loaded and registers[-1] == loaded
+    assert np.all(valid[first:last + LATENCY] == 0) and np.all(valid[last + LATENCY:] == 1)
