@@ -166,27 +166,34 @@ output, and simulated nothing. The numbers follow that review.
        force_dh = 1, force_dl = 0). It holds dz closed for the whole
        conversion and blocks dp, dn and smpi, so the stage passes its input
        with a gain of 1 and adds its offset. Pass overrides calibration.
-       The sequencer that uses it comes with the model and is listed in
-       signoff/pending (calibration_offset_range).
-     - Row pass_error on the adc bench's stage bench at every corner: every
-       stage in pass at plus and minus 0.3 V, and each stage passed while
-       others are forced.
+       The sequencer puts stages 1 to k - 1 in pass while stage k
+       calibrates, and the input triangle is scaled to one flash step at
+       the flash.
+     - Row pass_error on the adc bench's stage bench at every corner. The
+       numpy twin's calibration with seeded OTA offsets up to 3 sigma
+       (tests/test_pipeline.py) keeps every calibration residue within Vref.
+       Offsets of 3 sigma of one sign in all six stages take stage 6's
+       residue to 0.60 V, which a test records and signoff/pending lists
+       (calibration_offset_range). Rows model_sndr and model_dnl draw
+       seeded offsets in every run.
    * - 12
      - The planted fault of the stage thresholds cannot move a model figure,
        because no block bench that feeds the model reads the comparators
        through spice/stage.sp.
      - serious
-     - The model's block bench will measure the thresholds on an unforced
-       slow ramp through spice/stage.sp.
-     - Open: the model is not built (signoff/pending: model,
-       fault_comparator_taps).
+     - The model bench's block bench measures both thresholds on an
+       unforced ramp through spice/stage.sp, and the model uses them.
+     - Fault comparator_taps with fails = spec:model_sndr. With the fault
+       the thresholds read plus and minus 245 mV and model_sndr falls to
+       34.1 dB at tt.
    * - 13
      - A model bench built on the whole-converter stage bench would take CI
        to about 265 CPU minutes.
      - serious
-     - The model bench will take its parameters from a one-stage block bench.
-     - Open: the model is not built. The README records the CPU time of the
-       adc bench and of the whole CI run.
+     - The model bench takes its parameters from a one-stage block bench
+       (stage 1 loaded by stage 2, 31 conversions) and one .noise deck,
+       about 65 CPU seconds a run, of which the model takes 2 seconds.
+     - The README records each bench's CPU time and the whole CI run's.
    * - 14
      - The ota bench read the OTA current and the summing-node capacitance
        through device names, which fail on a flat extracted netlist, and the
@@ -249,3 +256,59 @@ output, and simulated nothing. The numbers follow that review.
        port is added). With the extracted core it is 67.2 to 71.6 degrees
        over the corners and 66.9 at the worst crossing.
      - Row ota_pm_cal (at least 60 degrees) at every corner.
+
+Review of the calibration engine and model
+------------------------------------------
+
+The sequencer, the real-number model, the model bench and the logic bench
+were read by one reviewer who had no part in them, given the specification,
+the plan and the project. The reviewer ran the model and the engine in
+Icarus and small numpy checks, and no ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - In a mismatch sample the block bench's stage already carries the
+       sample's transistor draw, and the model copied its offset to all six
+       stages before adding its own draws. The model's offsets then had a
+       sigma of 3.4 to 4.8 mV with a shared part, and in one sample the
+       converter moved by 7.1 LSB, leaving the ramp 1.5 LSB from missing
+       code 255.
+     - serious
+     - In a mismatch sample stage 1 keeps its measured figures and stages 2
+       to 6 draw their offsets about zero. The ramp overdrives both ends by
+       10%, and the bench prints the hits of both end codes.
+     - tests/test_parameters.py, and row model_dnl over 20 samples.
+   * - 22
+     - valid stayed high during calibration and for the four conversions
+       after cal_done, with codes made in pass or calibration mode (164 and
+       165 at zero input).
+     - minor
+     - valid falls when a calibration starts, stays low while cal_busy is
+       high, and rises on the fifth clk edge after cal_done.
+     - Logic bench, and tests/test_rtl.py.
+   * - 23
+     - A cal_start on a load's last edge was dropped while cal_done stayed
+       high. A coef_load held over the end of a calibration resumed the
+       shift and overwrote the new registers. A cal_start held high
+       restarted the calibration at once.
+     - minor
+     - A calibration starts on a rising edge of cal_start. An accepted load
+       edge clears cal_done, and a load refused during a calibration stays
+       refused until coef_load has been seen low.
+     - Logic bench (handshake run), and tests/test_rtl.py.
+   * - 24
+     - The model drew each capacitor unit with the sigma of the kit's
+       process variation term, about six times the kit's matching figure
+       (sw_mm_cmim of the kit's device models, 0.47% um).
+     - minor
+     - The unit sigma is 0.47% um over a 3 um unit.
+     - tests/test_parameters.py.
+
