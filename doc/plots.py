@@ -17,7 +17,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from gaincal import loop, sinefit, waveform  # noqa: E402
+from gaincal import loop, sinefit, spectrum, waveform  # noqa: E402
 
 PERIOD = 142.857e-9
 SINE_FREQUENCY = 656.25e3
@@ -76,6 +76,37 @@ def plot_codes(run, target):
     plt.close(figure)
 
 
+def plot_spectrum(run, target):
+    codes = np.loadtxt(run / "spec/model/tt/model/sine.txt")
+    power = np.abs(np.fft.rfft((codes - codes.mean()) * 2 / codes.size)) ** 2
+    power_db = 10 * np.log10(np.maximum(power / power.max(), 1e-14))
+    frequency = np.arange(power.size) / (codes.size * PERIOD)
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    axis.plot(frequency[1:] / 1e6, power_db[1:], linewidth=0.6)
+    axis.set_ylim(-110, 5)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("power (dB relative to the signal)")
+    axis.set_title(f"calibrated model, tt, 4096 points, SNDR {spectrum.sndr_db(codes):.2f} dB")
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+    plt.close(figure)
+
+
+def plot_dnl(run, target):
+    codes = np.loadtxt(run / "spec/model/tt/model/ramp.txt")
+    values = spectrum.dnl(codes)
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    axis.plot(np.arange(1, 255), values, linewidth=0.8)
+    axis.axhline(0.5, color="grey", linewidth=0.5)
+    axis.axhline(-0.5, color="grey", linewidth=0.5)
+    axis.set_xlabel("code")
+    axis.set_ylabel("DNL (LSB)")
+    axis.set_title(f"calibrated model, tt, ramp histogram, largest |DNL| {np.max(np.abs(values)):.3f} LSB")
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+    plt.close(figure)
+
+
 def main():
     run = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/gaincal"
     folder = ROOT / "doc/img"
@@ -83,6 +114,8 @@ def main():
     plot_loop(run, folder / "loop_gain.png")
     plot_settle(run, folder / "settle.png")
     plot_codes(run, folder / "codes_tt.png")
+    plot_spectrum(run, folder / "spectrum_tt.png")
+    plot_dnl(run, folder / "dnl_tt.png")
 
 
 if __name__ == "__main__":
