@@ -15,7 +15,7 @@ export SYNTH_ARGS = -noabc
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
 export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.60
+export PLACE_DENSITY = 0.45
 
 # repair at both ends of the library, not at the platform's typical view
 export CORNERS = slow fast
