@@ -87,3 +87,8 @@ crossings: all
 
 clean:
 	rm -rf build
+
+# outside CI: the engine through the stock OpenROAD flow, results in build/flow
+.PHONY: flow
+flow:
+	python3 flow/flow.py
