@@ -40,7 +40,12 @@ report_checks -path_delay max -format full_clock_expanded
 report_checks -path_delay min -format full_clock_expanded
 puts "figure setup [worst_slack -max]"
 puts "figure hold [worst_slack -min]"
-puts "figure cells [llength [get_cells *]]"
+
+set cells 0
+foreach inst [[ord::get_db_block] getInsts] {{
+  if {{[[$inst getMaster] getType] ni {{CORE_SPACER CORE_WELLTAP}}}} {{ incr cells }}
+}}
+puts "figure cells $cells"
 exit
 """
 
@@ -90,7 +95,10 @@ def figures(text, source):
     for name, value in re.findall(r"^figure (\w+) (\S+)$", text, re.MULTILINE):
         if name in found:
             raise FlowError(f"{name} printed twice in {source}")
-        found[name] = float(value)
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise FlowError(f"{name} = {value} in {source} is not a number") from None
     for name in ("setup", "hold", "cells"):
         if name not in found:
             raise FlowError(f"no {name} figure in {source}")
@@ -129,7 +137,7 @@ def main():
     print(f"route_violations = {violations}")
     for corner, found in timing.items():
         print(f"slack_{corner}_ns = {min(found['setup'], found['hold']):.4f}")
-    print(f"note: {int(timing['slow']['cells'])} instances in the final design, fillers and taps included")
+    print(f"note: {int(timing['slow']['cells'])} standard cells in the final design, besides fill and tap cells")
 
 
 if __name__ == "__main__":
