@@ -10,7 +10,7 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(sort $(filter-out %/gaincal_cosim.sv,$(wildcard $(RTL_DIR)/gaincal_*.sv)))
 export SYNTH_HDL_FRONTEND = slang
 # abc's first pass (&fraig -x in synth's fine step) ran over 15 minutes on the correction's multiplier
-# without finishing; the flow's own abc pass maps the design in about a minute
+# without finishing; the flow's own abc pass maps the design in under half a minute
 export SYNTH_ARGS = -noabc
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 

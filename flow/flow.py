@@ -15,7 +15,7 @@ NICKNAME = "gaincal"
 THREADS = 1
 
 # slow is ss, 1.60 V, 100 C and fast is ff, 1.95 V, -40 C, the library's customary ends
-LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+LIBRARY = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 CORNERS = {
     "slow": LIBRARY / "sky130_fd_sc_hd__ss_100C_1v60.lib",
     "fast": LIBRARY / "sky130_fd_sc_hd__ff_n40C_1v95.lib",
