@@ -40,7 +40,9 @@ xlogic logic_high logic_low logic_high q lo logic_low logic_low logic_low logic_
 
 .control
 save v(clk) v(q) v(inp) v(inn) v(t75p) v(t75n)
-tran 20p 1u
+* a 100 ps step limit, where the tran step alone had capped it at 20 ps, took a quarter of the time and
+* moved the offset sigma at tt from 8.054 to 8.044 mV and no sample by more than the 1 mV ramp step and a half
+tran 20p 1u 0 100p
 set wr_singlescale
 set wr_vecnames
 wrdata comp.txt v(clk) v(q) v(inp) v(inn) v(t75p) v(t75n)

@@ -79,9 +79,12 @@ xflash o6p o6n t125p t125n vcm p1e_b f2 f1 f0 vdd 0 flash
 * the operating point leaves the summing nodes floating, so hold them near vcmi while it is solved
 .ic v(xs6.xcore.sump)=0.89 v(xs6.xcore.sumn)=0.89
 
+* klu with a 1 ns step limit, as in the chain bench
+.options klu
+
 .control
 save v(inp) v(inn) v(o6p) v(o6n) v(p1e) v(p2e) v(f2) v(f1) v(f0)
-tran 0.1n $&stop 0 0.2n
+tran 0.1n $&stop 0 1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
