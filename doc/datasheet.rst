@@ -5,16 +5,20 @@ gaincal-pipeline is an 8-bit, 7 MS/s pipelined ADC for the baseband of a DECT
 receiver, on SKY130 at 1.8 V. Its six identical 1.5-bit stages are
 flip-around MDACs with bottom-plate sampling on cap_mim_m3_1, each around one
 fully differential telescopic cascode OTA. A 2-bit flash resolves the last
-residue. A foreground calibration engine in SystemVerilog corrects each
-stage's interstage gain and DAC step, which fall short of their design values
-because the OTA has a single gain stage.
+residue. The OTA has a single gain stage, so each stage's interstage gain and
+DAC step fall short of their design values. A foreground calibration engine
+in SystemVerilog measures them from forced-code conversions and corrects the
+output code.
 
-Every figure in this sheet comes from ngspice with mdac_core (the OTA,
+The figures in this sheet come from four kinds of run, and each table says
+which. Transistor figures come from ngspice with mdac_core (the OTA,
 capacitors and switches of each stage) extracted from its drawn layout, and
 the other leaf cells from their xschem schematics with junction areas and
-the estimated wire between stages, unless it says otherwise. The model-based
-figures of the specification are not available yet, because the real-number
-model is not built.
+the estimated wire between stages. Model figures come from the real-number
+SystemVerilog model, whose parameters are measured at the same corner on a
+one-stage transistor bench with mdac_core extracted. Logic figures come from
+the engine's RTL in Icarus, and the engine's layout figures from the kit's
+OpenROAD flow on sky130hd.
 
 Operation
 ---------
@@ -82,6 +86,65 @@ that their offsets are not amplified into its range.
      - 0
      - pass, overrides cal_en
 
+Calibration
+-----------
+
+A calibration is started by a rising edge of cal_start and takes 2,241
+conversions (320 us at 7 MS/s). The engine calibrates the stages from 6 back
+to 1. While stage k is measured, stages 1 to k-1 are in pass, stage k is in
+calibration mode and stages k+1 to 6 convert freely. Stage k converts 128
+times with cal_sign = 0, alternating d = 0 and a forced d = +1 in ABBA
+order, and 128 times with cal_sign = 1, alternating d = -1 and d = 0. The
+back-end value B of each conversion, rebuilt with the coefficients already
+found for stages k+1 to 6, is added to one of four sums, and
+
+   Dp_k = B(cal_sign 0, d 0) - B(d +1),   Dm_k = B(d -1) - B(cal_sign 1, d 0)
+
+   G_k = (6/7) (Dp_k + Dm_k) / 2 / (G_k+1 ... G_6)
+
+are written into the coefficient registers, S with stage 1. The engine
+books each reading under the setting that its sample really had, and drops
+the first four conversions after each change of stage while the pipeline
+fills.
+
+One conversion resolves B only to one flash step, so the converter input
+must carry a triangle about VCM while the engine calibrates, with a period of
+64 conversions and one flash step peak-to-peak at the flash. With the stages
+in front in pass, the input reaches the flash with a gain of 2.4^(6-k), so
+the triangle must follow cal_stage:
+
+.. list-table:: Calibration input (differential, peak-to-peak, about VCM)
+   :header-rows: 1
+
+   * - cal_stage
+     - 6
+     - 5
+     - 4
+     - 3
+     - 2
+     - 1
+   * - Triangle
+     - 250 mV
+     - 104 mV
+     - 43.4 mV
+     - 18.1 mV
+     - 7.5 mV
+     - 3.1 mV
+
+The triangle is centred on zero differential input. The averaging is exact
+while stage 6's
+four readings stay within 0.5 to 1.5 flash steps of zero. They lie at 1.4
+steps, so the sum of the output offsets of the stages in front of stage 6
+must stay under about 25 mV, which OTA offsets of 3 sigma of one sign in all
+six stages exceed.
+
+cal_busy is high from the edge that accepts cal_start to the edge that writes
+stage 1, and cal_done rises with its fall. valid is low throughout, and the
+first valid code comes on the fifth clk edge after cal_done. A cal_start that
+arrives while coef_load is high or during a calibration is ignored, and
+holding it high starts one calibration only. A calibration can be
+interrupted only by rst_n, which restores the design coefficients.
+
 Pins
 ----
 
@@ -109,18 +172,21 @@ Pins
    * - rst_n
      - in
      - engine reset, active low, restores the design coefficients
-   * - coef_load, coef_data
-     - in
-     - serial coefficient load, one bit a rising edge of coef_load, MSB first
    * - cal_start
      - in
-     - starts a foreground calibration (sequencer not built yet)
+     - a rising edge starts a foreground calibration
+   * - coef_load, coef_data
+     - in
+     - serial coefficient load, one bit a rising clk edge while coef_load is high, MSB first
    * - code[7:0], valid
      - out
-     - corrected output code
+     - corrected output code; sample n's code appears after clk edge n+5
    * - cal_busy, cal_done
      - out
-     - calibration status, held low while the sequencer is absent
+     - calibration running, and calibration finished since the last start or load
+   * - cal_stage[2:0]
+     - out
+     - stage under calibration (6 down to 1), 0 when idle
    * - vdd, vss
      - supply
      - 1.62 to 1.98 V
@@ -148,108 +214,157 @@ Coefficient registers
      - unsigned, 24 fractional bits
      - 64 / (G1 ... G6)
 
-The load order is Dp1, Dm1, ... Dp6, Dm6, G1 ... G6, S, 372 bits in all. The
-registers are not valid during a load.
+The load order is Dp1, Dm1, ... Dp6, Dm6, G1 ... G6, S, 372 bits in all. A
+load edge clears valid and cal_done, and valid returns on the fifth clk edge
+after the last bit. coef_load is ignored during a calibration, and a
+coef_load still high when a calibration ends stays ignored until it has been
+low.
 
-Performance
------------
+Results
+-------
 
-Figures printed by the whole ``signoff run`` inside ``make check`` (.ci/run
-on a clean clone, 2026-12-25), mdac_core extracted. Corners: tt at 1.8 V and
-27 C; ss at 1.62 V and -20 C (ss_cold) and 85 C (ss_hot), with high
-resistors and capacitors; ff at 1.98 V and 85 C (ff_hot), with low resistors
-and capacitors.
+Every row of the specification and of the project is given below at every
+corner, as printed by the whole ``signoff run`` inside ``make check`` (.ci/run
+on a clean clone of commit @@COMMIT@@). The corners are tt at 1.8 V and
+27 C, ss at 1.62 V and -20 C (ss_cold) and 85 C (ss_hot) with high
+resistors and capacitors, and ff at 1.98 V and 85 C (ff_hot) with low
+resistors and capacitors. The source column names the run: transistors with
+mdac_core extracted and the other leaf cells schematic, the model with
+parameters from the block bench (mdac_core extracted), the RTL and model in
+Icarus, the engine's routed layout, or mdac_core's extracted layout alone.
+Rows judged on mismatch samples are judged at tt alone, and stretch rows
+gate nothing.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Parameter
-     - Condition
-     - Typical (tt)
-     - Worst corner
-     - Limit
-   * - Sine-fit rms error
-     - 32 calibrated conversions, -1 dBFS, 656.25 kHz, 7 MS/s
-     - 0.298 LSB
-     - 0.305 LSB (ss_cold)
-     - at most 0.5 LSB
-   * - Supply power
-     - converting; the vdd supply of the stages, flash, bias and clock drivers
-     - 2.08 mW
-     - 2.43 mW (ff_hot)
-     - at most 14 mW at tt
-   * - Stage 1 settling to 0.1%
-     - full-scale residue step, loaded by stage 2
-     - 15.6 ns
-     - 25.6 ns (ss_hot)
-     - at most 55 ns
-   * - OTA DC gain
-     - amplify phase, loaded by the next stage
-     - 57.4 dB
-     - 54.5 dB (ss_hot)
-     - at least 50 dB
-   * - Differential loop phase margin
-     - amplify phase
-     - 73.4 deg
-     - 72.5 to 74.0 deg
-     - 60 to 75 deg
-   * - Differential loop phase margin
-     - next stage in calibration sampling
-     - 70.6 deg
-     - 67.2 deg (ss_cold)
-     - at least 60 deg (project row)
-   * - Common-mode loop phase margin
-     - amplify phase
-     - 80.0 deg
-     - 80.0 deg (tt)
-     - at least 45 deg
-   * - Common-mode loop phase margin
-     - sampling phase, outputs shorted
-     - 58.6 deg
-     - 53.6 deg (ss_cold)
-     - at least 45 deg (project row)
-   * - Start-up
-     - bias and OTA common mode settled after the supply ramp
-     - 0.16 us
-     - 0.20 us (ss_cold)
-     - at most 10 us
-   * - Comparator offset, sigma
-     - 30 fixed-seed mismatch samples, untrimmed, schematic
-     - 8.05 mV
-     - 8.63 mV (ss_hot, ``make comp-corners``)
-     - at most 15 mV
-   * - OTA input offset, sigma
-     - one stage, 30 fixed-seed mismatch samples
-     - 2.01 mV
-     - judged at tt
-     - at most 3.19 mV (project row)
-   * - Stage in pass, residue less input and offset
-     - every stage, stage bench
-     - 0.62 mV
-     - 2.06 mV (ss_hot)
-     - at most 5 mV (project row)
-   * - Output common-mode error
-     - three chained stages, input common mode 0.80 to 0.92 V
-     - 10.0 mV
-     - 17.3 mV (ss_cold)
-     - at most 20 mV (project row)
-   * - Summing-node common mode, calibration against normal sampling
-     - stages 1 to 6, either cal_sign
-     - 3.1 mV
-     - 4.8 mV (ff_hot)
-     - at most 10 mV (project row)
+.. include:: results.rst
 
 The power figure is the average current of the vdd supply times its voltage
 over the 32 conversions. The reference ladder is fed from the external
 VREFP and VREFN and is not counted in it, and the engine is simulated as
-logic in Icarus and draws nothing. The
-specification's SNDR and DNL rows are judged on the real-number model, which
-is not built yet, so this sheet gives no SNDR, DNL or ENOB.
+logic in Icarus and draws nothing. The comparator's offset sigma at the other
+corners comes from ``make comp-corners`` (doc/comp_corners.rst, schematic):
+8.53 mV at ss_cold, 8.63 mV at ss_hot and 7.90 mV at ff_hot.
+
+Converter on the model
+~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench first measures stage 1 on transistors at the corner, loaded
+by stage 2 (31 conversions). Forced conversions at DC inputs give the stage
+gain, both DAC steps and the offset, two calibration conversions give the
+ladder tap, and an unforced ramp through spice/stage.sp gives both
+comparator thresholds to within 10 mV (the ramp steps by 20 mV across the
+window). A .noise deck in the amplify phase gives the OTA's DC gain, the
+summing node's parasitic capacitance and the output noise. The model's six
+stages are drawn about that stage with a fixed seed: every capacitor unit
+with the kit's MIM matching (0.47% um over a 3 um unit), an OTA offset of
+3.19 mV sigma (the bound of the ota_offset row), and for stages 2 to 6 a
+comparator offset of 15 mV sigma. A corner run draws with seed 0. In a
+mismatch sample, stage 1 keeps its measured figures, which carry the
+sample's transistor mismatch, and the others draw about zero offset. The
+model then calibrates itself through the engine's RTL with the triangle of
+the calibration section, and converts a 4096-point coherent sine (383
+cycles, -1 dBFS) and a 16,384-point ramp that overdrives both ends by 10%.
+
+.. list-table:: Block-bench figures at each corner (model bench, @@COMMIT@@)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Stage gain
+     - 2.3994
+     - 2.3941
+     - 2.3846
+     - 2.4022
+   * - OTA DC gain, dB
+     - 57.66
+     - 56.79
+     - 54.75
+     - 57.55
+   * - Summing-node parasitic, fF
+     - 176.8
+     - 176.4
+     - 174.7
+     - 177.1
+   * - Stage output offset, mV
+     - -4.73
+     - -3.92
+     - -3.47
+     - -6.27
+   * - Amplify-phase output noise, uV rms
+     - 372
+     - 431
+     - 439
+     - 419
+   * - Input-referred noise a stage sample, uV rms (estimate)
+     - 242
+     - 248
+     - 274
+     - 268
+   * - SNDR before calibration, dB
+     - 48.13
+     - 48.02
+     - 47.35
+     - 48.19
+   * - SNDR after calibration, dB
+     - 48.07
+     - 48.02
+     - 47.94
+     - 48.04
+
+The SNDR after calibration is 47.94 dB at the worst corner (ss_hot), an
+ENOB of 7.67 bits. Because the drawn core's effective Cs:Cf lies about 1%
+above 7:5, its stage gain of 2.384 to 2.402 is close to the design value of
+2.4, so the design coefficients already give 47.4 to 48.2 dB. The largest
+|DNL| after calibration is 0.33 LSB at tt and 0.31 to 0.43 LSB over the 20
+mismatch samples. The stretch row of 48 dB after calibration is met at tt,
+ss_cold and ff_hot and missed by 0.06 dB at ss_hot.
+
+The model agrees with the transistors. With the stage bench's fitted stages,
+the same registers and the same 32 conversions, and no noise, the two
+sine-fit rms errors differ by 0 to 0.031 LSB over the corners, and 0 to 5 of
+the 32 codes differ, each by one LSB.
+
+Noise
+~~~~~
+
+ngspice has no periodic noise analysis, so the noise of the converter is an
+estimate. Each stage sample carries the kT/C noise of Cs and Cf on both
+sides (186 uV rms differential at 27 C) and the OTA's noise during
+amplification, which the .noise deck integrates at the output from 1 kHz to
+10 GHz and which is referred to the input through the stage gain. The sum is
+242 to 274 uV rms a stage sample over the corners, and the model adds it as
+seeded Gaussian noise at every stage. Referred to the converter's input it
+is about 0.07 LSB rms, against 0.29 LSB rms of quantisation noise.
+
+Calibration engine
+~~~~~~~~~~~~~~~~~~
+
+The logic bench runs the engine's RTL around the model in Icarus. It checks
+the codes at mid-scale and at both ends with the design coefficients, codes
+after a serial load against the numpy twin of the engine, calibration on
+four parameter sets (every register within 6% of its exact value), the
+booking of every calibration reading against the setting that its stage
+latched, the pass and free pattern of the stages, and the handshakes of
+cal_start, coef_load, cal_busy, cal_done and valid. It reported no failure
+in 135,420 checks. The reset test holds rst_n low with every other input
+unknown and finds no unknown output.
+
+@@FLOW@@
+
+.. figure:: img/spectrum_tt.png
+
+   Spectrum of 4096 calibrated conversions at tt (model bench).
+
+.. figure:: img/dnl_tt.png
+
+   DNL after calibration at tt, from a ramp histogram (model bench).
 
 .. figure:: img/codes_tt.png
 
    32 conversions at tt with the three-parameter sine fit, and the error of
-   each code against the fit (adc bench, mdac_core extracted).
+   each code against the fit (adc bench, transistors, mdac_core extracted).
 
 .. figure:: img/loop_gain.png
 
@@ -380,7 +495,10 @@ bias and triode-transistor common-mode feedback at 3.3 V.
 
    * - Change
      - Reason
-   * - Supply from 3.3 V to 1.8 V, full scale 1 V peak-to-peak differential
+   * - Supply from 3.3 V to 1.8 V
+     - The converter sits on SKY130's 1.8 V devices beside the DECT
+       baseband logic.
+   * - Full scale 1 V peak-to-peak differential
      - The five-device stack of the telescopic cascode leaves about 0.5 V of
        swing a side at 1.62 V.
    * - Input pair on nfet_01v8_lvt, pfet loads and cascodes on pfet_01v8_lvt
@@ -388,10 +506,18 @@ bias and triode-transistor common-mode feedback at 3.3 V.
    * - Lengths above minimum (input 0.4 um, nfet cascode 2.6 um, pfet load 1 um)
      - A single stage must reach about 55 dB; the report's minimum lengths gave
        about 43 dB.
+   * - Interstage gain 2.4 (Cs and Cf of 7 and 5 units) instead of 2
+     - With a 50 dB OTA a gain of 2 leaves the raw step coarser than one output
+       LSB, and the calibrated code would have missing codes. At 2.4 the raw
+       step is about 0.35 LSB.
    * - Phase margin 60 to 75 degrees, set by the nfet cascode's size against the
        next stage's load
      - The report's 93 degrees settled in 187 ns; a pipeline stage must settle
        to 0.1% in 55 ns.
+   * - Remaining gain error corrected by the calibration engine, in place of a
+       second gain stage
+     - A second stage would cost headroom, power and stability margin. The
+       engine measures each stage's gain and DAC steps and corrects the code.
    * - A tail cascode on its own bias line over the triode CMFB devices
      - In a pipeline, a stage's input common mode moves the summing nodes. With
        the triode devices' Vds at the tail node, the output common mode
@@ -404,5 +530,3 @@ bias and triode-transistor common-mode feedback at 3.3 V.
      - While a stage calibrates, its Cs samples the ladder taps and the stage
        in front sees Cf alone. The load holds that stage's phase margin
        above 60 degrees.
-   * - Remaining gain error corrected by the calibration engine
-     - A second gain stage would cost headroom, power and stability margin.
