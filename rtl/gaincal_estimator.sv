@@ -18,7 +18,9 @@ module gaincal_estimator (
 
     // B inputs are the sums of 64 readings with 10 fractional bits,
     // read as averages with 16 fractional bits
-    typedef enum logic [2:0] {Idle, Product, GainStart, GainWait, ScaleStart, ScaleWait} state_t;
+    typedef enum logic [3:0] {
+        Idle, Product, ProductMultiply, GainStart, GainWait, ScaleLoad, ScaleMultiply, ScaleStart, ScaleWait
+    } state_t;
 
     state_t              state;
     logic [2:0]          index;
@@ -28,6 +30,10 @@ module gaincal_estimator (
     logic [47:0]         numerator;
     logic [31:0]         denominator;
     logic [47:0]         quotient;
+    logic [44:0]         multiply;
+    logic [4:0]          bit_count;
+    logic [27:0]         partial;
+    logic [44:0]         rounded;
 
     gaincal_divider divider (
         .clk, .rst_n, .start(divide_start), .numerator, .denominator,
@@ -47,11 +53,9 @@ module gaincal_estimator (
             return rounded[19:0];
     endfunction
 
-    logic [44:0] product_next;
-    logic [44:0] total_next;
-
-    assign product_next = (45'(product) * 45'(gain_in[index]) + 45'd32768) >> 16;
-    assign total_next = (45'(gain) * 45'(product) + 45'd32768) >> 16;
+    // shared shift-add multiplier, product times the 18-bit factor in the low bits of multiply, 18 cycles
+    assign partial = {1'b0, multiply[44:18]} + (multiply[0] ? {1'b0, product} : 28'd0);
+    assign rounded = (multiply + 45'd32768) >> 16;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -67,6 +71,8 @@ module gaincal_estimator (
             divide_start <= 1'b0;
             numerator <= '0;
             denominator <= '0;
+            multiply <= '0;
+            bit_count <= '0;
         end else begin
             divide_start <= 1'b0;
             case (state)
@@ -87,8 +93,20 @@ module gaincal_estimator (
                     if (index == 3'd7 || index == 3'd0) begin
                         state <= GainStart;
                     end else begin
-                        product <= (product_next > 45'd134217727) ? 27'd134217727 : product_next[26:0];
+                        multiply <= {27'd0, gain_in[index]};
+                        bit_count <= '0;
+                        state <= ProductMultiply;
+                    end
+                end
+
+                ProductMultiply: begin
+                    if (bit_count == 5'd18) begin
+                        product <= (rounded > 45'd134217727) ? 27'd134217727 : rounded[26:0];
                         index <= index + 3'd1;
+                        state <= Product;
+                    end else begin
+                        multiply <= {partial, multiply[17:1]};
+                        bit_count <= bit_count + 5'd1;
                     end
                 end
 
@@ -103,14 +121,29 @@ module gaincal_estimator (
                 GainWait: begin
                     if (!divide_start && !divide_busy) begin
                         gain <= (quotient > 48'd262143) ? 18'd262143 : quotient[17:0];
+                        state <= ScaleLoad;
+                    end
+                end
+
+                ScaleLoad: begin
+                    multiply <= {27'd0, gain};
+                    bit_count <= '0;
+                    state <= ScaleMultiply;
+                end
+
+                ScaleMultiply: begin
+                    if (bit_count == 5'd18) begin
                         state <= ScaleStart;
+                    end else begin
+                        multiply <= {partial, multiply[17:1]};
+                        bit_count <= bit_count + 5'd1;
                     end
                 end
 
                 // S = 64 / (G P), rounded
                 ScaleStart: begin
-                    numerator <= (48'd1 << 47) + 48'(total_next);
-                    denominator <= 32'(total_next) * 32'd2;
+                    numerator <= (48'd1 << 47) + 48'(rounded);
+                    denominator <= 32'(rounded) * 32'd2;
                     divide_start <= 1'b1;
                     state <= ScaleWait;
                 end

@@ -145,7 +145,7 @@ def test_rtl_estimator_matches_twin(icarus, tmp_path):
     assert rows[-2][:3] == [0, 0, 0]
 
 
-def run_calibration(icarus, tmp_path, edges=2600, start=3):
+def run_calibration(icarus, tmp_path, edges=3200, start=3):
     image = icarus.build("engine", ["tests/engine_tb.sv", *ENGINE])
     rng = np.random.default_rng(7)
     hi, lo, flash = random_decisions(rng, edges)
@@ -235,7 +235,7 @@ def run_controls(icarus, tmp_path, controls, seed=7):
     return rows, registers
 
 
-def calibration_end(icarus, tmp_path, edges=2700, start=10):
+def calibration_end(icarus, tmp_path, edges=3200, start=10):
     controls = np.zeros((edges, 3), dtype=int)
     controls[start, 0] = 1
     rows, _ = run_controls(icarus, tmp_path, controls)
@@ -243,7 +243,7 @@ def calibration_end(icarus, tmp_path, edges=2700, start=10):
 
 
 def test_rtl_valid_low_from_cal_start_until_refilled(icarus, tmp_path):
-    controls = np.zeros((2700, 3), dtype=int)
+    controls = np.zeros((3200, 3), dtype=int)
     controls[10, 0] = 1
     rows, _ = run_controls(icarus, tmp_path, controls)
     valid, busy, done = rows[:, 1], rows[:, 3], rows[:, 4]
@@ -256,7 +256,7 @@ def test_rtl_valid_low_from_cal_start_until_refilled(icarus, tmp_path):
 
 
 def test_rtl_held_cal_start_calibrates_once(icarus, tmp_path):
-    controls = np.zeros((2700, 3), dtype=int)
+    controls = np.zeros((3200, 3), dtype=int)
     controls[10:, 0] = 1
     rows, _ = run_controls(icarus, tmp_path, controls)
     busy, done = rows[:, 3], rows[:, 4]
@@ -268,10 +268,10 @@ def test_rtl_held_cal_start_calibrates_once(icarus, tmp_path):
 
 
 def test_rtl_load_held_over_calibration_end_is_ignored(icarus, tmp_path):
-    controls = np.zeros((2700, 3), dtype=int)
+    controls = np.zeros((3200, 3), dtype=int)
     controls[10, 0] = 1
     controls[200:, 1] = 1
-    controls[200:, 2] = np.arange(2500) % 3 == 0
+    controls[200:, 2] = np.arange(3000) % 3 == 0
     rows, registers = run_controls(icarus, tmp_path, controls)
     valid, busy, done = rows[:, 1], rows[:, 3], rows[:, 4]
     finish = np.flatnonzero(done)[0]
