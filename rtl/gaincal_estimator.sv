@@ -33,7 +33,7 @@ module gaincal_estimator (
     logic [44:0]         multiply;
     logic [4:0]          bit_count;
     logic [27:0]         partial;
-    logic [44:0]         rounded;
+    logic [44:0]         multiplied;
 
     gaincal_divider divider (
         .clk, .rst_n, .start(divide_start), .numerator, .denominator,
@@ -55,7 +55,7 @@ module gaincal_estimator (
 
     // shared shift-add multiplier, product times the 18-bit factor in the low bits of multiply, 18 cycles
     assign partial = {1'b0, multiply[44:18]} + (multiply[0] ? {1'b0, product} : 28'd0);
-    assign rounded = (multiply + 45'd32768) >> 16;
+    assign multiplied = (multiply + 45'd32768) >> 16;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -101,7 +101,7 @@ module gaincal_estimator (
 
                 ProductMultiply: begin
                     if (bit_count == 5'd18) begin
-                        product <= (rounded > 45'd134217727) ? 27'd134217727 : rounded[26:0];
+                        product <= (multiplied > 45'd134217727) ? 27'd134217727 : multiplied[26:0];
                         index <= index + 3'd1;
                         state <= Product;
                     end else begin
@@ -142,8 +142,8 @@ module gaincal_estimator (
 
                 // S = 64 / (G P), rounded
                 ScaleStart: begin
-                    numerator <= (48'd1 << 47) + 48'(rounded);
-                    denominator <= 32'(rounded) * 32'd2;
+                    numerator <= (48'd1 << 47) + 48'(multiplied);
+                    denominator <= 32'(multiplied) * 32'd2;
                     divide_start <= 1'b1;
                     state <= ScaleWait;
                 end
