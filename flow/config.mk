@@ -26,3 +26,4 @@ export HOLD_SLACK_MARGIN = 0.1
 export PRE_DETAIL_PLACE_TCL = $(FLOW_DIR)/padding.tcl
 export PRE_CTS_TCL = $(FLOW_DIR)/padding.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/padding.tcl
+export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/antenna.tcl
