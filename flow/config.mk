@@ -14,8 +14,8 @@ export SYNTH_HDL_FRONTEND = slang
 export SYNTH_ARGS = -noabc
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.45
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.40
 
 # repair at both ends of the library, not at the platform's typical view
 export CORNERS = slow fast
