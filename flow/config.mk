@@ -14,8 +14,8 @@ export SYNTH_HDL_FRONTEND = slang
 export SYNTH_ARGS = -noabc
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.45
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.40
 
 # repair at both ends of the library, not at the platform's typical view
 export CORNERS = slow fast
@@ -26,3 +26,4 @@ export HOLD_SLACK_MARGIN = 0.1
 export PRE_DETAIL_PLACE_TCL = $(FLOW_DIR)/padding.tcl
 export PRE_CTS_TCL = $(FLOW_DIR)/padding.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/padding.tcl
+export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/antenna.tcl
