@@ -89,8 +89,8 @@ that their offsets are not amplified into its range.
 Calibration
 -----------
 
-A calibration is started by a rising edge of cal_start and takes 2,241
-conversions (320 us at 7 MS/s). The engine calibrates the stages from 6 back
+A calibration is started by a rising edge of cal_start and takes 2,646
+conversions (378 us at 7 MS/s). The engine calibrates the stages from 6 back
 to 1. While stage k is measured, stages 1 to k-1 are in pass, stage k is in
 calibration mode and stages k+1 to 6 convert freely. Stage k converts 128
 times with cal_sign = 0, alternating d = 0 and a forced d = +1 in ABBA
