@@ -34,7 +34,7 @@ build/rtl/estimator_bench.vvp: benches/estimator_tb.sv $(ESTIMATOR_RTL)
 	$(IVERILOG) -Wno-timescale -s estimator_tb -o $@ $^
 
 # the model goes first so that its timescale carries over to the engine
-build/rtl/model_tb.vvp: $(MODEL) $(ENGINE_RTL) benches/model_tb.sv
+build/rtl/model_tb.vvp: $(MODEL) $(ENGINE_RTL) benches/phase_source.sv benches/model_tb.sv
 	@mkdir -p build/rtl
 	$(IVERILOG) -Wno-timescale -s model_tb -o $@ $^
 

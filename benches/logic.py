@@ -148,7 +148,7 @@ def random_registers(rng):
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     run.mkdir(parents=True, exist_ok=True)
-    logic = compile_bench(run, "logic_tb", [*MODEL, *ENGINE, "benches/logic_tb.sv"])
+    logic = compile_bench(run, "logic_tb", [*MODEL, *ENGINE, "benches/phase_source.sv", "benches/logic_tb.sv"])
     reset = compile_bench(run, "reset_tb", ["benches/reset_tb.sv", *ENGINE])
 
     failures = 0

@@ -22,8 +22,8 @@ module model_tb;
 
     localparam int  Words = 19;
 
-    logic       ph1 = 1'b0, ph1e = 1'b0, ph2 = 1'b0, ph2e = 1'b0;
-    logic       clk = 1'b0;
+    logic       ph1, ph1e, ph2, ph2e;
+    logic       clk;
     logic       rst_n;
     logic       cal_start = 1'b0;
     logic       coef_load = 1'b0;
@@ -59,32 +59,7 @@ module model_tb;
         return int'($floor($realtime * 1e-12 / Period));
     endfunction
 
-    // phases and engine clock
-    initial
-        for (int n = 0; ; n++) begin
-            wait_until(n * Period);
-            ph1 = 1'b1;
-            ph1e = 1'b1;
-            wait_until(n * Period + Half - Gap - Early);
-            ph1e = 1'b0;
-            wait_until(n * Period + Half - Gap);
-            ph1 = 1'b0;
-            wait_until(n * Period + Half);
-            ph2 = 1'b1;
-            ph2e = 1'b1;
-            wait_until(n * Period + Period - Gap - Early);
-            ph2e = 1'b0;
-            wait_until(n * Period + Period - Gap);
-            ph2 = 1'b0;
-        end
-
-    initial
-        for (int n = 0; ; n++) begin
-            wait_until(n * Period + Period / 4);
-            clk = 1'b1;
-            wait_until(n * Period + Period / 4 + Half);
-            clk = 1'b0;
-        end
+    phase_source phases (.ph1, .ph1e, .ph2, .ph2e, .clk);
 
     // input source
     // every value is taken at stage 1's sampling instant of its conversion in

@@ -30,7 +30,7 @@ def build(folder, top, sources):
 def images(tmp_path_factory):
     folder = tmp_path_factory.mktemp("model")
     return {
-        "adc": build(folder, "model_tb", [*MODEL, *ENGINE, "benches/model_tb.sv"]),
+        "adc": build(folder, "model_tb", [*MODEL, *ENGINE, "benches/phase_source.sv", "benches/model_tb.sv"]),
         "stage": build(folder, "model_stage_tb", [*MODEL, "tests/model_stage_tb.sv"]),
     }
 
