@@ -132,11 +132,10 @@ the triangle must follow cal_stage:
      - 3.1 mV
 
 The triangle is centred on zero differential input. The averaging is exact
-while stage 6's
-four readings stay within 0.5 to 1.5 flash steps of zero. They lie at 1.4
-steps, so the sum of the output offsets of the stages in front of stage 6
-must stay under about 25 mV, which OTA offsets of 3 sigma of one sign in all
-six stages exceed.
+while stage 6's four readings stay within 0.5 to 1.5 flash steps of zero.
+They lie at 1.4 steps, so the sum of the output offsets of the stages in
+front of stage 6 must stay under about 25 mV, which OTA offsets of 3 sigma of
+one sign in all six stages exceed.
 
 cal_busy is high from the edge that accepts cal_start to the edge that writes
 stage 1, and cal_done rises with its fall. valid is low throughout, and the
@@ -317,7 +316,7 @@ The SNDR after calibration is 47.94 dB at the worst corner (ss_hot), an
 ENOB of 7.67 bits. Because the drawn core's effective Cs:Cf lies about 1%
 above 7:5, its stage gain of 2.384 to 2.402 is close to the design value of
 2.4, so the design coefficients already give 47.4 to 48.2 dB. The largest
-|DNL| after calibration is 0.33 LSB at tt and 0.31 to 0.43 LSB over the 20
+absolute DNL after calibration is 0.33 LSB at tt and 0.31 to 0.43 LSB over the 20
 mismatch samples. The stretch row of 48 dB after calibration is met at tt,
 ss_cold and ff_hot and missed by 0.06 dB at ss_hot.
 
