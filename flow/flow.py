@@ -12,9 +12,7 @@ CONFIG = ROOT / "flow/config.mk"
 SDC = ROOT / "flow/constraint.sdc"
 PLATFORM = "sky130hd"
 NICKNAME = "gaincal"
-# signoff starts the flow after the mismatch runs, about 12 minutes into CI, beside the adc bench's
-# four single-thread corners, so four threads fill the machine and end it near the adc bench
-THREADS = 4
+THREADS = 2
 
 # slow is ss, 1.60 V, 100 C and fast is ff, 1.95 V, -40 C, the library's customary ends
 LIBRARY = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
