@@ -224,7 +224,7 @@ Results
 
 Every row of the specification and of the project is given below at every
 corner, as printed by the whole ``signoff run`` inside ``make check`` (.ci/run
-on a clean clone of commit @@COMMIT@@). The corners are tt at 1.8 V and
+on a clean clone of commit 6e97d38). The corners are tt at 1.8 V and
 27 C, ss at 1.62 V and -20 C (ss_cold) and 85 C (ss_hot) with high
 resistors and capacitors, and ff at 1.98 V and 85 C (ff_hot) with low
 resistors and capacitors. The source column names the run: transistors with
@@ -263,7 +263,7 @@ model then calibrates itself through the engine's RTL with the triangle of
 the calibration section, and converts a 4096-point coherent sine (383
 cycles, -1 dBFS) and a 16,384-point ramp that overdrives both ends by 10%.
 
-.. list-table:: Block-bench figures at each corner (model bench, @@COMMIT@@)
+.. list-table:: Block-bench figures at each corner (model bench, 6e97d38)
    :header-rows: 1
 
    * - Figure
@@ -307,18 +307,18 @@ cycles, -1 dBFS) and a 16,384-point ramp that overdrives both ends by 10%.
      - 47.35
      - 48.19
    * - SNDR after calibration, dB
-     - 48.07
-     - 48.02
-     - 47.94
      - 48.04
+     - 48.13
+     - 47.95
+     - 48.19
 
-The SNDR after calibration is 47.94 dB at the worst corner (ss_hot), an
+The SNDR after calibration is 47.95 dB at the worst corner (ss_hot), an
 ENOB of 7.67 bits. Because the drawn core's effective Cs:Cf lies about 1%
 above 7:5, its stage gain of 2.384 to 2.402 is close to the design value of
 2.4, so the design coefficients already give 47.4 to 48.2 dB. The largest
-absolute DNL after calibration is 0.33 LSB at tt and 0.31 to 0.43 LSB over the 20
-mismatch samples. The stretch row of 48 dB after calibration is met at tt,
-ss_cold and ff_hot and missed by 0.06 dB at ss_hot.
+absolute DNL after calibration is 0.36 LSB at tt and 0.31 to 0.45 LSB over
+the 20 mismatch samples. The stretch row of 48 dB after calibration is met
+at tt, ss_cold and ff_hot and missed by 0.05 dB at ss_hot.
 
 The model agrees with the transistors. With the stage bench's fitted stages,
 the same registers and the same 32 conversions, and no noise, the two
@@ -347,10 +347,22 @@ four parameter sets (every register within 6% of its exact value), the
 booking of every calibration reading against the setting that its stage
 latched, the pass and free pattern of the stages, and the handshakes of
 cal_start, coef_load, cal_busy, cal_done and valid. It reported no failure
-in 135,420 checks. The reset test holds rst_n low with every other input
+in 147,566 checks. The reset test holds rst_n low with every other input
 unknown and finds no unknown output.
 
-@@FLOW@@
+Engine layout
+~~~~~~~~~~~~~
+
+flow/flow.py takes the engine through the kit's stock OpenROAD flow on
+sky130hd (the flow bench). The engine synthesises to 11,448 standard cells
+besides fill and tap cells, placed at 30% utilisation on a die of 583 um by
+583 um. It routes with no violation, and its antennas are repaired with
+diodes. The routed design is timed with the flow's own OpenRCX parasitics
+and a 5% derate on cells and nets, with the slow library (ss, 1.60 V,
+100 C) and then the fast library (ff, 1.95 V, -40 C) alone. The worst slack
+is +0.598 ns at slow and +0.174 ns at fast, both hold on flop-to-flop paths,
+and the worst setup slack is about 30 ns. The flow took 47 CPU minutes and
+26 minutes of wall time on two threads in that run.
 
 .. figure:: img/spectrum_tt.png
 

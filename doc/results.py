@@ -90,7 +90,11 @@ def main():
                 if not records:
                     cells.append("")
                     continue
-                text = ", ".join(number(record["value"]) for record in records)
+                numbers = sorted(float(record["value"]) for record in records)
+                if len(records) > 2:
+                    text = f"{number(numbers[0])} to {number(numbers[-1])} ({len(records)} samples)"
+                else:
+                    text = ", ".join(number(record["value"]) for record in records)
                 where = records[0]["where"]
                 cells.append(text + (f" ({where.split(',', 1)[1].strip()})" if "," in where else ""))
             if not any(cells):

@@ -27,7 +27,7 @@ about 9.5 raw bits, which the engine scales to 8.
 
 The figures below are printed by the whole `signoff run` of each
 configuration inside `make check`, run by .ci/run on a clean clone of commit
-@@COMMIT@@. mdac_core, the core of every stage (OTA, capacitors and
+6e97d38. mdac_core, the core of every stage (OTA, capacitors and
 switches), is simulated as extracted from its drawn layout (capacitance only)
 in every bench that uses it, and the other leaf cells (comparator,
 stage_logic, bias, ref_ladder, clock_driver) from their xschem schematics,
@@ -49,7 +49,7 @@ with its source.
 | ota_pm: differential loop phase margin (ota) | 60 to 75 deg | 73.37 | 72.46 | 73.95 | 73.9 |
 | cmfb_pm: common-mode loop phase margin (ota) | at least 45 deg | 80.01 | 82.24 | 80.9 | 80.37 |
 | startup: bias and OTA common mode settled after the supply ramp (startup) | at most 10 us | 0.163 | 0.198 | 0.177 | 0.128 |
-| comp_offset: comparator offset sigma, 30 fixed-seed mismatch samples (comp) | at most 15 mV | 8.054 | 8.53 * | 8.63 * | 7.90 * |
+| comp_offset: comparator offset sigma, 30 fixed-seed mismatch samples (comp) | at most 15 mV | 8.044 | 8.53 * | 8.63 * | 7.90 * |
 | cmfb_pm_sample: common-mode loop phase margin while sampling, outputs shorted (ota) | at least 45 deg | 58.6 | 53.63 | 56.37 | 61.64 |
 | ota_pm_cal: differential loop phase margin, next stage in calibration sampling (ota) | at least 60 deg | 70.63 | 67.24 | 70.33 | 71.58 |
 | ota_offset: OTA input offset sigma of one stage, 30 fixed-seed mismatch samples (ota_offset) | at most 3.19 mV | 2.011 | - | - | - |
@@ -59,14 +59,16 @@ with its source.
 | review_flash_errors: misread flash codes, stage 6 with the flash (review_flash) | at most 0 | 0 | 0 | 0 | 0 |
 | review_force_error: stage 2 residue with force_d toggled mid-phase (review_force) | at most 0.1 % | 0.0468 | 0 | 0.0001 | 0.0008 |
 | cm_error: output common mode of three chained stages (chain) | at most 20 mV | 10.02 | 17.05 | 7.98 | 14.46 |
-| model_sndr: SNDR after calibration, 4096-point FFT (model) | at least 46 dB | 48.07 | 48.02 | 47.94 | 48.04 |
-| model_dnl: largest DNL after calibration, 20 mismatch samples (model) | at most 0.5 LSB | 0.31 to 0.43 | - | - | - |
+| model_sndr: SNDR after calibration, 4096-point FFT (model) | at least 46 dB | 48.04 | 48.13 | 47.95 | 48.19 |
+| model_dnl: largest DNL after calibration, 20 mismatch samples (model) | at most 0.5 LSB | 0.31 to 0.45 | - | - | - |
 | model_agree: model against transistors, sine-fit rms error on the same 32 conversions (adc) | at most 0.15 LSB | 0.0145 | 0 | 0.0311 | 0.0136 |
 | model_sndr_uncal: SNDR with the design coefficients (model), stretch | at least 44 dB | 48.13 | 48.02 | 47.35 | 48.19 |
-| model_sndr_stretch: SNDR after calibration (model), stretch | at least 48 dB | 48.07 | 48.02 | 47.94 | 48.04 |
+| model_sndr_stretch: SNDR after calibration (model), stretch | at least 48 dB | 48.04 | 48.13 | 47.95 | 48.19 |
 | logic_bench: failures of the engine's self-checking bench around the model (logic) | at most 0 | 0 | - | - | - |
 | logic_reset: outputs unknown after reset (logic) | at most 0 | 0 | - | - | - |
-@@FLOWROWS@@
+| flow_route: routing violations of the engine after the stock OpenROAD flow (flow) | at most 0 | 0 | - | - | - |
+| flow_slack_slow: worst setup and hold slack, slow library, 5% derate (flow) | at least 0 ns | 0.598 | - | - | - |
+| flow_slack_fast: worst setup and hold slack, fast library, 5% derate (flow) | at least 0 ns | 0.174 | - | - | - |
 
 \* The whole run judges the mismatch rows (comp_offset, ota_offset) at tt
 alone, as the specification's mismatch rows are. The comparator's other
@@ -93,7 +95,7 @@ the schematic and in the layout, so the extracted core carries it) fails
 ota_gain (33.2 dB at ss_cold), comparator_taps (the stage comparators'
 threshold pair on the flash taps in spice/stage.sp) fails model_sndr (34.5 to
 35.9 dB), and estimator_sign (the sign of a DAC step swapped in the
-estimator) fails logic_bench (90 failures). mdac_core's capacitor_via fault
+estimator) fails logic_bench (91 failures). mdac_core's capacitor_via fault
 is caught by LVS.
 
 Each block's shortest bench was also run once at five crossings of the
@@ -111,7 +113,7 @@ extracted netlist gives every finger its own mismatch draw, but why the two
 differ was not investigated.
 
 The stretch row model_sndr_stretch (48 dB after calibration) is missed at
-ss_hot by 0.06 dB. A stretch row is printed and gates nothing.
+ss_hot by 0.05 dB. A stretch row is printed and gates nothing.
 
 Not met, and listed in signoff/pending:
 
@@ -132,19 +134,27 @@ Not met, and listed in signoff/pending:
 
 Run times on this machine (eight cores):
 
-- The whole of .ci/run on a clean clone, with nothing else running: 19 min
-  42 s of wall time and 139 CPU minutes (8,292 s user, 51 s system). A
-  second clean run, on the commit whose only later changes are to the
-  README, the datasheet and signoff/pending, took 20 min 21 s and 147 CPU
-  minutes and printed the same figures. A 2-core machine would need about
-  75 minutes of its 120.
-- The adc bench, inside that run with up to eight simulations sharing the
-  eight cores: 14.8 to 16.4 min of wall time a corner (tt 16.2). ngspice runs
-  on one thread, so each corner took at most that much CPU time, under the
-  18-minute budget for the extracted cores. About 4.5 minutes of it is the
-  stage bench and the rest the 32 conversions. The KLU solver gave the same
-  time steps and waveforms within 20 uV in about 40% less time than the
-  default solver, and is used in both simulations.
+- The whole of .ci/run on a clean clone of 6e97d38, with nothing else
+  running: 41 min 48 s of wall time and 214 CPU minutes (12,743 s user,
+  117 s system), exit 0, with both configurations ending in SIGNOFF PASS.
+  This is over the project's budget of about 180 CPU minutes and 30 minutes
+  on eight cores, and a 2-core machine would need about 107 of its 120
+  minutes. The flow bench is the cause. It takes 47 CPU minutes on two
+  threads, and signoff starts it after the mismatch samples, about 12
+  minutes into the run, so it ends 26 minutes later. It is listed in
+  signoff/pending (ci_budget). An earlier whole run on the same benches
+  without the flow took 25 min 41 s and 155 CPU minutes.
+- Each bench's wall time a run inside that run, with the machine full, is an
+  upper bound on its CPU time, because ngspice runs on one thread: adc 18.6
+  to 21.7 minutes a corner (about 4.5 of it the stage bench), model 1.2 to
+  1.9 minutes (24 runs, and 4 more for the comparator_taps fault), chain up
+  to 4.0, review_force up to 3.3, settle up to 0.9, review_flash up to 0.7,
+  comp up to 0.4 (31 runs), ota up to 0.3, and ota_offset and startup under
+  0.1 minutes. The logic bench takes 3 seconds. Alone at tt, the model bench
+  took 61 to 76 CPU seconds, of which the model in Icarus takes 2.
+- The KLU solver gave the adc bench the same time steps and waveforms within
+  20 uV in about 40% less time than the default solver. The chain and
+  review_flash benches use it with a 1 ns step limit (doc/failures.rst).
 
 ## Commands
 
