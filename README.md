@@ -142,8 +142,9 @@ Run times on this machine (eight cores):
   minutes. The flow bench is the cause. It takes 47 CPU minutes on two
   threads, and signoff starts it after the mismatch samples, about 12
   minutes into the run, so it ends 26 minutes later. It is listed in
-  signoff/pending (ci_budget). An earlier whole run on the same benches
-  without the flow took 25 min 41 s and 155 CPU minutes.
+  signoff/pending (ci_budget). An earlier whole run without the flow, and
+  before the comp and review_flash benches took their coarser step limits,
+  took 25 min 41 s and 155 CPU minutes.
 - Each bench's wall time a run inside that run, with the machine full, is an
   upper bound on its CPU time, because ngspice runs on one thread: adc 18.6
   to 21.7 minutes a corner (about 4.5 of it the stage bench), model 1.2 to
