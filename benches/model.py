@@ -14,8 +14,6 @@ from benches.adc import (  # noqa: E402
     HALF, PERIOD, SOLVER, BenchError, input_sources, sample_time, simulate, step_source)
 
 VREF = 0.5
-CS = 140e-15
-CF = 100e-15
 WARMUP = 2
 # three inputs a forced decision, residues within +-0.75 Vref
 FORCED = [(-1, -0.8), (-1, -0.55), (-1, -0.3), (0, -0.3), (0, 0.0), (0, 0.3), (1, 0.3), (1, 0.55), (1, 0.8)]
@@ -147,7 +145,7 @@ def amplifier(run):
     total = loop.summing_capacitance(frequency, injection["v(xdut.sump)"] - injection["v(xdut.sumn)"],
                                      injection["v(outp)"] - injection["v(outn)"], feedback)
     beta = abs(feedback[loop.nearest(frequency, 1e6)])
-    return noise, 10 ** (gain_db / 20), total * (1 - (1 + CS / CF) * beta)
+    return noise, 10 ** (gain_db / 20), total * (1 - (1 + parameters.CS / parameters.CF) * beta)
 
 
 def model_parameters(figures, ota_gain, parasitic, noise, seed, sample):
