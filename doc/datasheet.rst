@@ -43,8 +43,10 @@ thermometer bits, aligns them to their sample, and forms
    X = F + 0.5 + sum of c_k,   code = floor(128 + 64 X / (G1 ... G6))
 
 clipped to 0 to 255, where F is the flash count minus 2 and c_k is Dp_k, 0 or
--Dm_k for d_k = +1, 0 or -1. The coefficients are in flash steps. Sample n's
-code appears after clk edge n+5.
+-Dm_k for d_k = +1, 0 or -1. The coefficients are in flash steps. The
+product with the scale register uses X to 4 fractional bits and the top 14
+bits of the scale, which adds less than 0.05 LSB of truncation to the code and
+halves the multiplier. Sample n's code appears after clk edge n+5.
 
 In calibration mode a stage's Cs samples the ladder taps at VCM + 125 mV and
 VCM - 125 mV (swapped by cal_sign) while Cf samples the stage input. The

@@ -20,6 +20,8 @@ FLASH_THRESHOLDS = (-VREF / 2, 0.0, VREF / 2)
 D_FRAC, D_WIDTH = 10, 20
 G_FRAC, G_WIDTH = 16, 18
 S_FRAC, S_WIDTH = 24, 24
+# the correction multiplies X with 4 fractional bits by the top 14 bits of the scale
+PRODUCT_X_FRAC, PRODUCT_S_WIDTH = 4, 14
 B_FRAC, B_WIDTH = 16, 32
 P_FRAC, P_WIDTH = 16, 27
 X_WIDTH = 26
@@ -300,7 +302,9 @@ def reconstruct_fixed(hi, lo, flash, dp, dm, first=1):
 def correct_fixed(hi, lo, flash, registers):
     """Output code of the engine for aligned decisions."""
     x = reconstruct_fixed(hi, lo, flash, registers["dp"], registers["dm"])
-    y = (x * registers["s"]) >> (D_FRAC + S_FRAC)
+    x_short = x >> (D_FRAC - PRODUCT_X_FRAC)
+    scale_short = registers["s"] >> (S_WIDTH - PRODUCT_S_WIDTH)
+    y = (x_short * scale_short) >> (PRODUCT_X_FRAC + S_FRAC - (S_WIDTH - PRODUCT_S_WIDTH))
     return np.clip(128 + y, 0, 255).astype(int)
 
 

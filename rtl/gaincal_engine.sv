@@ -101,9 +101,13 @@ module gaincal_engine (
     logic [7:0] code_next;
     logic [2:0] fill;
 
+    // while a stage calibrates, X leaves out that stage and the ones in front and is the
+    // estimator's B; the code is not valid then
+    logic signed [25:0] x;
+
     gaincal_correction correction (
-        .hi(hi_aligned), .lo(lo_aligned), .flash(flash_q),
-        .dp, .dm, .scale, .code(code_next)
+        .hi(hi_aligned), .lo(lo_aligned), .flash(flash_q), .skip(cal_stage),
+        .dp, .dm, .scale, .x, .code(code_next)
     );
 
     // a load or a calibration restarts the fill, because the samples in the pipeline were
@@ -280,24 +284,6 @@ module gaincal_engine (
                     (cal_stage == 3'd3 || cal_stage == 3'd4) ? tags[3] :
                     (cal_stage == 3'd5 || cal_stage == 3'd6) ? tags[2] : 3'd0;
 
-    // B = F + 0.5 + the sum of c_j behind the stage, 10 fractional bits
-    logic signed [25:0] back;
-    logic [1:0]         flash_count;
-
-    assign flash_count = 2'(flash_q[0]) + 2'(flash_q[1]) + 2'(flash_q[2]);
-
-    always_comb begin
-        back = 26'sd1024 * $signed({24'd0, flash_count}) - 26'sd1536;
-        for (int k = 1; k <= 6; k++) begin
-            if (3'(k) > cal_stage) begin
-                if (hi_aligned[k] && lo_aligned[k])
-                    back = back + $signed({6'd0, dp[k]});
-                else if (!hi_aligned[k] && !lo_aligned[k])
-                    back = back - $signed({6'd0, dm[k]});
-            end
-        end
-    end
-
     // sums in estimator order: (sign 0, d 0), (0, +1), (1, -1), (1, 0)
     logic signed [3:0][31:0] sums;
     logic [1:0]              sum_index;
@@ -310,7 +296,7 @@ module gaincal_engine (
         end else if (state == Flush && count == '0) begin
             sums <= '0;
         end else if (booked[2]) begin
-            sums[sum_index] <= sums[sum_index] + 32'(back);
+            sums[sum_index] <= sums[sum_index] + 32'(x);
         end
     end
 

@@ -210,6 +210,22 @@ def test_estimator_with_readings_beside_threshold(inside):
     assert np.all(np.abs(np.array(registers["dm"]) / 2 ** p.D_FRAC - dm) < 0.05)
 
 
+def test_shortened_product_against_full_precision():
+    pipe = p.Pipeline.with_ota_gain(50)
+    registers = exact_registers(pipe)
+    hi, lo, flash, _ = pipe.convert(np.linspace(-p.VREF, p.VREF, 20000))
+    x = p.reconstruct_fixed(hi, lo, flash, registers["dp"], registers["dm"])
+    full = x * registers["s"] / 2.0 ** (p.D_FRAC + p.S_FRAC)
+    codes = p.correct_fixed(hi, lo, flash, registers)
+    inside = (full > -127) & (full < 126)
+    level = 128 + full[inside]
+    moved = codes[inside] != np.floor(level)
+    # a code differs from the full-precision floor by one, and only within 0.05 LSB of its edge
+    assert np.all(np.abs(codes[inside] - np.floor(level)) <= 1)
+    assert np.all(np.abs(level[moved] - np.round(level[moved])) < 0.05)
+    assert 0 < np.count_nonzero(moved) < 0.1 * np.count_nonzero(inside)
+
+
 def test_serial_load_order():
     registers = p.design_registers()
     bits = p.serial_bits(registers)
