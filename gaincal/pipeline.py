@@ -31,6 +31,8 @@ TRIANGLE_AT_FLASH = FLASH_STEP
 TRIANGLE_PERIOD = 64
 # 1 / beta of a stage, (Cs + Cf + Cp) / Cf, which carries the OTA offset to the residue
 OFFSET_GAIN = 3.0
+# a stage-6 sum at the centre of an outer flash bin means every reading of that setting was clipped
+OUTER_BIN = 3 << (B_FRAC - 1)
 
 
 class PipelineError(ValueError):
@@ -280,6 +282,16 @@ def estimate(stage, gains, b_zero_pos, b_plus, b_minus, b_zero_neg):
     shift = B_FRAC - D_FRAC
     dp = saturate(round_shift(b_zero_pos - b_plus, shift), D_WIDTH)
     dm = saturate(round_shift(b_minus - b_zero_neg, shift), D_WIDTH)
+
+    # a clipped pair is left at the design step, because its difference falls short by the unknown
+    # distance of the reading beyond the outer bin
+    if stage == STAGES:
+        design = design_registers()["dp"][STAGES - 1]
+        if OUTER_BIN in (abs(b_zero_pos), abs(b_plus)):
+            dp = design
+        if OUTER_BIN in (abs(b_minus), abs(b_zero_neg)):
+            dm = design
+
     product = back_product(gains, stage)
     numerator = 3 * (dp + dm) * (1 << (2 * G_FRAC - D_FRAC + 1)) + 7 * product
     gain = divide(numerator, 14 * product, G_WIDTH)

@@ -53,6 +53,11 @@ module gaincal_estimator (
             return rounded[19:0];
     endfunction
 
+    // a stage-6 sum at the centre of an outer flash bin means every reading of that setting was clipped
+    function automatic logic outer_bin(input logic signed [31:0] sum);
+        return sum == 32'sd98304 || sum == -32'sd98304;
+    endfunction
+
     // shared shift-add multiplier, product times the 18-bit factor in the low bits of multiply, 18 cycles
     assign partial = {1'b0, multiply[44:18]} + (multiply[0] ? {1'b0, product} : 28'd0);
     assign multiplied = (multiply + 45'd32768) >> 16;
@@ -91,6 +96,12 @@ module gaincal_estimator (
                 // product of the gains behind the stage
                 Product: begin
                     if (index == 3'd7 || index == 3'd0) begin
+                        // a clipped pair keeps the design step, because its difference falls short
+                        // by the unknown distance of the reading beyond the outer bin
+                        if (stage == 3'd6 && (outer_bin(b_zero_pos) || outer_bin(b_plus)))
+                            dp <= 20'd2867;
+                        if (stage == 3'd6 && (outer_bin(b_minus) || outer_bin(b_zero_neg)))
+                            dm <= 20'd2867;
                         state <= GainStart;
                     end else begin
                         multiply <= {27'd0, gain_in[index]};

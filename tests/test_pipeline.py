@@ -93,6 +93,26 @@ def test_scale_of_design_gains():
     assert p.estimate(1, gains, 0, 0, 0, 0)[3] == 2 ** p.S_WIDTH - 1
 
 
+def test_estimator_keeps_design_step_for_clipped_stage_6():
+    gains = p.design_registers()["g"]
+    design = p.design_registers()["dp"][5]
+    outer = 3 * 2 ** (p.B_FRAC - 1)
+    low, high = -1.31 * 2 ** p.B_FRAC, 1.36 * 2 ** p.B_FRAC
+    dp, dm, gain, _ = p.estimate(6, gains, outer, int(low), int(high), -outer)
+    assert dp == design and dm == design
+    assert gain / 2 ** p.G_FRAC == pytest.approx(6 / 7 * design / 2 ** p.D_FRAC, abs=2 ** -p.G_FRAC)
+    # one sixty-fourth of a step inside the bin is a real average, in either order of the pair
+    dp, dm, _, _ = p.estimate(6, gains, outer - 1024, int(low), int(high), -outer + 1024)
+    assert dp / 2 ** p.D_FRAC == pytest.approx(1.5 - 1 / 64 + 1.31, abs=2 ** -p.D_FRAC)
+    assert dm / 2 ** p.D_FRAC == pytest.approx(1.36 + 1.5 - 1 / 64, abs=2 ** -p.D_FRAC)
+    dp, dm, _, _ = p.estimate(6, gains, int(high), -outer, outer, int(low))
+    assert dp == design and dm == design
+    # stages in front read the whole back end, which has no outer bin at 1.5 steps
+    dp, dm, _, _ = p.estimate(5, gains, outer, int(low), int(high), -outer)
+    assert dp / 2 ** p.D_FRAC == pytest.approx(2.81, abs=2 ** -p.D_FRAC)
+    assert dm / 2 ** p.D_FRAC == pytest.approx(2.86, abs=2 ** -p.D_FRAC)
+
+
 @pytest.mark.parametrize("stage", [0, 7])
 def test_estimator_rejects_bad_stage(stage):
     with pytest.raises(p.PipelineError):

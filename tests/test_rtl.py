@@ -116,6 +116,11 @@ def estimator_cases(rng):
         sums = [int((middle + step_plus / 2) * scale), int((middle - step_plus / 2) * scale),
                 int((middle + step_minus / 2) * scale), int((middle - step_minus / 2) * scale)]
         cases.append((stage, gains, sums))
+    # stage 6 with one reading of each pair clipped in an outer flash bin, then the same sums on stage 5
+    clipped = [98304, -84000, 86000, -98304]
+    cases.append((6, p.design_registers()["g"], clipped))
+    cases.append((6, p.design_registers()["g"], [clipped[0] - 64, clipped[1], clipped[2], clipped[3] + 64]))
+    cases.append((5, p.design_registers()["g"], clipped))
     # settings swapped, so both steps clamp at zero and the gain is zero
     cases.append((4, p.design_registers()["g"], [-3000000, 3000000, -3000000, 3000000]))
     # a real calibration of stage 1 on the numpy model
