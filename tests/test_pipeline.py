@@ -217,9 +217,9 @@ def test_calibration_dither_scales_with_stage():
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "the 0.5 LSB triangle moves a reading by only 0.64 flash step, so the other reading of a pair, "
-    "which sits mid-bin, keeps up to 0.3 step of error; on stage 6 that is about 10% of D6, and the "
-    "same relative error carries into every D in front (about 17 steps on D1)"))
+    "stage 6's other reading sits at -1.77 flash steps, wholly in the bottom bin, so the estimator keeps "
+    "the design step, 1% off D6, and that relative error reaches D1 as 2.9 steps; with no reading placed "
+    "D1 is still 0.88 step off, because 64 readings of the triangle give D6 only to about 1.5%"))
 @pytest.mark.parametrize("inside", [INSIDE, -INSIDE])
 def test_estimator_with_readings_beside_threshold(inside):
     pipe = spread_pipeline(3)
