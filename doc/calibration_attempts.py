@@ -110,7 +110,7 @@ def pass_referenced(pipe, stage, vin, registers, steps=1.0, period=64, pairs=64)
 
 def calibrate(pipe, offsets, measure, rule=True, **options):
     """Stage 6 back to 1; without the rule a clipped stage-6 pair is averaged as it reads."""
-    p.OUTER_BIN = CLIPPED_RULE if rule else -1
+    p.OUTER_BIN = CLIPPED_RULE if rule else 1 << 40
     registers = p.design_registers()
     largest = 0.0
     fired = False
@@ -118,7 +118,8 @@ def calibrate(pipe, offsets, measure, rule=True, **options):
         for stage in range(p.STAGES, 0, -1):
             sums, peak = measure(pipe, stage, offsets.get(stage, 0.0), registers, **options)
             largest = max(largest, peak)
-            fired |= stage == p.STAGES and CLIPPED_RULE in np.abs(sums)
+            fired |= stage == p.STAGES and (CLIPPED_RULE in (sums[0], sums[2])
+                                            or -CLIPPED_RULE in (sums[1], sums[3]))
             dp, dm, gain, scale = p.estimate(stage, registers["g"], *sums)
             registers["dp"][stage - 1], registers["dm"][stage - 1], registers["g"][stage - 1] = dp, dm, gain
             if stage == 1:

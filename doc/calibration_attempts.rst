@@ -28,9 +28,10 @@ widens that bound.
 Clipped-pair rule
 -----------------
 
-The estimator keeps the design step (2.8 steps) for a stage-6 pair in which
-one sum sits at the centre of an outer flash bin, since every reading of that
-setting was then clipped. A clipped pair otherwise falls short by the
+The estimator keeps the design step (2.8 steps) for a stage-6 pair whose
+upper reading sums to the centre of the top flash bin (1.5 steps) or whose
+lower reading sums to the centre of the bottom one, since every reading of
+that setting was then clipped. A clipped pair otherwise falls short by the
 reading's distance beyond 1.5 steps, which nothing in the readings measures.
 The rule acts on stage 6 alone, because the stages in front are read through
 the whole back end.

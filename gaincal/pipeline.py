@@ -287,9 +287,9 @@ def estimate(stage, gains, b_zero_pos, b_plus, b_minus, b_zero_neg):
     # distance of the reading beyond the outer bin
     if stage == STAGES:
         design = design_registers()["dp"][STAGES - 1]
-        if OUTER_BIN in (abs(b_zero_pos), abs(b_plus)):
+        if b_zero_pos == OUTER_BIN or b_plus == -OUTER_BIN:
             dp = design
-        if OUTER_BIN in (abs(b_minus), abs(b_zero_neg)):
+        if b_minus == OUTER_BIN or b_zero_neg == -OUTER_BIN:
             dm = design
 
     product = back_product(gains, stage)

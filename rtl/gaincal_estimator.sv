@@ -53,11 +53,6 @@ module gaincal_estimator (
             return rounded[19:0];
     endfunction
 
-    // a stage-6 sum at the centre of an outer flash bin means every reading of that setting was clipped
-    function automatic logic outer_bin(input logic signed [31:0] sum);
-        return sum == 32'sd98304 || sum == -32'sd98304;
-    endfunction
-
     // shared shift-add multiplier, product times the 18-bit factor in the low bits of multiply, 18 cycles
     assign partial = {1'b0, multiply[44:18]} + (multiply[0] ? {1'b0, product} : 28'd0);
     assign multiplied = (multiply + 45'd32768) >> 16;
@@ -96,11 +91,12 @@ module gaincal_estimator (
                 // product of the gains behind the stage
                 Product: begin
                     if (index == 3'd7 || index == 3'd0) begin
-                        // a clipped pair keeps the design step, because its difference falls short
-                        // by the unknown distance of the reading beyond the outer bin
-                        if (stage == 3'd6 && (outer_bin(b_zero_pos) || outer_bin(b_plus)))
+                        // a stage-6 sum of 98304 (1.5 steps) means every reading of that setting fell
+                        // in an outer flash bin. Its pair keeps the design step, because the difference
+                        // falls short by the unknown distance of the reading beyond the bin
+                        if (stage == 3'd6 && (b_zero_pos == 32'sd98304 || b_plus == -32'sd98304))
                             dp <= 20'd2867;
-                        if (stage == 3'd6 && (outer_bin(b_minus) || outer_bin(b_zero_neg)))
+                        if (stage == 3'd6 && (b_minus == 32'sd98304 || b_zero_neg == -32'sd98304))
                             dm <= 20'd2867;
                         state <= GainStart;
                     end else begin
