@@ -148,7 +148,8 @@ came out 0.272 step short and the error carried into every stage in front
 
 With no reading placed beside a threshold the same pipeline calibrates D1
 to 0.878 step of its exact value. The bound of 0.05 step is 0.024% of D1,
-while 64 readings of the triangle give D6 only to about 1.5% (0.040 step),
-and a relative error of D6 carries into every step in front. No estimator on
+and a relative error of D6 carries into every step in front. A mean of 64
+readings of one-step bins moves in steps of 1/64 step, which is 0.56% of D6,
+and the triangle gives D6 only to about 1.5% (0.040 step). No estimator on
 these readings meets the bound, and the test stays an expected failure at
 2.92 steps.
