@@ -101,10 +101,11 @@ def test_estimator_keeps_design_step_for_clipped_stage_6():
     dp, dm, gain, _ = p.estimate(6, gains, outer, int(low), int(high), -outer)
     assert dp == design and dm == design
     assert gain / 2 ** p.G_FRAC == pytest.approx(6 / 7 * design / 2 ** p.D_FRAC, abs=2 ** -p.G_FRAC)
-    # one sixty-fourth of a step inside the bin is a real average, in either order of the pair
+    # one sixty-fourth of a step inside the bin is a real average
     dp, dm, _, _ = p.estimate(6, gains, outer - 1024, int(low), int(high), -outer + 1024)
     assert dp / 2 ** p.D_FRAC == pytest.approx(1.5 - 1 / 64 + 1.31, abs=2 ** -p.D_FRAC)
     assert dm / 2 ** p.D_FRAC == pytest.approx(1.36 + 1.5 - 1 / 64, abs=2 ** -p.D_FRAC)
+    # the other reading of each pair clipped
     dp, dm, _, _ = p.estimate(6, gains, int(high), -outer, outer, int(low))
     assert dp == design and dm == design
     # stages in front read the whole back end, which has no outer bin at 1.5 steps
