@@ -91,9 +91,9 @@ module gaincal_estimator (
                 // product of the gains behind the stage
                 Product: begin
                     if (index == 3'd7 || index == 3'd0) begin
-                        // a stage-6 sum of plus or minus 98304 (1.5 steps) means every reading of that
-                        // setting fell in an outer flash bin. Its pair keeps the design step, because the difference
-                        // falls short by the unknown distance of the reading beyond the bin
+                        // a stage-6 sum of plus or minus 98304 (1.5 steps) means every reading of
+                        // that setting fell in an outer flash bin. Its pair keeps the design step,
+                        // because the difference falls short by the unknown distance beyond the bin
                         if (stage == 3'd6 && (b_zero_pos == 32'sd98304 || b_plus == -32'sd98304))
                             dp <= 20'd2867;
                         if (stage == 3'd6 && (b_minus == 32'sd98304 || b_zero_neg == -32'sd98304))
