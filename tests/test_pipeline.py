@@ -93,6 +93,27 @@ def test_scale_of_design_gains():
     assert p.estimate(1, gains, 0, 0, 0, 0)[3] == 2 ** p.S_WIDTH - 1
 
 
+def test_estimator_keeps_design_step_for_clipped_stage_6():
+    gains = p.design_registers()["g"]
+    design = p.design_registers()["dp"][5]
+    outer = 3 * 2 ** (p.B_FRAC - 1)
+    low, high = -1.31 * 2 ** p.B_FRAC, 1.36 * 2 ** p.B_FRAC
+    dp, dm, gain, _ = p.estimate(6, gains, outer, int(low), int(high), -outer)
+    assert dp == design and dm == design
+    assert gain / 2 ** p.G_FRAC == pytest.approx(6 / 7 * design / 2 ** p.D_FRAC, abs=2 ** -p.G_FRAC)
+    # one sixty-fourth of a step inside the bin is a real average
+    dp, dm, _, _ = p.estimate(6, gains, outer - 1024, int(low), int(high), -outer + 1024)
+    assert dp / 2 ** p.D_FRAC == pytest.approx(1.5 - 1 / 64 + 1.31, abs=2 ** -p.D_FRAC)
+    assert dm / 2 ** p.D_FRAC == pytest.approx(1.36 + 1.5 - 1 / 64, abs=2 ** -p.D_FRAC)
+    # the other reading of each pair clipped
+    dp, dm, _, _ = p.estimate(6, gains, int(high), -outer, outer, int(low))
+    assert dp == design and dm == design
+    # stages in front read the whole back end, which has no outer bin at 1.5 steps
+    dp, dm, _, _ = p.estimate(5, gains, outer, int(low), int(high), -outer)
+    assert dp / 2 ** p.D_FRAC == pytest.approx(2.81, abs=2 ** -p.D_FRAC)
+    assert dm / 2 ** p.D_FRAC == pytest.approx(2.86, abs=2 ** -p.D_FRAC)
+
+
 @pytest.mark.parametrize("stage", [0, 7])
 def test_estimator_rejects_bad_stage(stage):
     with pytest.raises(p.PipelineError):
@@ -197,9 +218,9 @@ def test_calibration_dither_scales_with_stage():
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "the 0.5 LSB triangle moves a reading by only 0.64 flash step, so the other reading of a pair, "
-    "which sits mid-bin, keeps up to 0.3 step of error; on stage 6 that is about 10% of D6, and the "
-    "same relative error carries into every D in front (about 17 steps on D1)"))
+    "stage 6's other reading sits at -1.77 flash steps, wholly in the bottom bin, so the estimator keeps "
+    "the design step, 1% off D6, and that relative error reaches D1 as 2.9 steps; with no reading placed "
+    "D1 is still 0.88 step off, because 64 readings of the triangle give D6 only to about 1.5%"))
 @pytest.mark.parametrize("inside", [INSIDE, -INSIDE])
 def test_estimator_with_readings_beside_threshold(inside):
     pipe = spread_pipeline(3)
