@@ -552,6 +552,30 @@ dict for {net x} $trunk_x {
     rect metal4 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
 }
 
+# balance of the top line against the summing nodes. The right top-plate switch's long gate
+# strap runs beside the input pair's sumn gate strap, and sumn's track lies above sump's, so
+# sumn's switch strap is longer; top then coupled 0.31 fF more to sumn and the core had an
+# output offset near -4.7 mV. A vss shield goes between the two gate straps, and the left
+# switch's sump strap runs on to the height of the sumn track.
+set found [dict create]
+foreach item $taps {
+    lassign $item channel net x y
+    if {$channel eq "ota_input" && $net in {top sump sumn}} {
+        dict lappend found $net [list $x $y]
+    }
+}
+set pair_x [tcl::mathfunc::min {*}[lmap tap [dict get $found sumn] {lindex $tap 0}]]
+set strap [lindex [lsort -real -index 0 [lmap tap [dict get $found top] {
+    expr {[lindex $tap 0] > $pair_x ? $tap : [continue]}
+}]] 0]
+set shield_x [expr {($pair_x + [lindex $strap 0]) / 2.0}]
+set vss_y [dict get $track_y ota_input vss]
+rect metal2 [expr {$shield_x - 0.13}] [lindex $strap 1] [expr {$shield_x + 0.13}] $vss_y
+contact via2 $shield_x $vss_y
+set sump_x [lindex [lsort -real -index 0 [dict get $found sump]] 0 0]
+rect metal2 [expr {$sump_x - 0.13}] [dict get $track_y ota_input sump] [expr {$sump_x + 0.13}] \
+    [expr {[dict get $track_y ota_input sumn] + 0.185}]
+
 # labels: every port, and the summing nodes that benches probe
 set ports {inp inn oap oan outp outn vrefp vrefn vcm vcalh vcall vcmi vbp vbpc vbnc vbnt smp smp_b top top_b
     amp amp_b smpi smpi_b scp scp_b scn scn_b dp dp_b dn dn_b dz dz_b vdd vss sump sumn}
