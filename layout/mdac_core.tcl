@@ -552,11 +552,10 @@ dict for {net x} $trunk_x {
     rect metal4 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
 }
 
-# balance of the top line against the summing nodes. The right top-plate switch's long gate
-# strap runs beside the input pair's sumn gate strap, and sumn's track lies above sump's, so
-# sumn's switch strap is longer; top then coupled 0.31 fF more to sumn and the core had an
-# output offset near -4.7 mV. A vss shield goes between the two gate straps, and the left
-# switch's sump strap runs on to the height of the sumn track.
+# the right top-plate switch's long gate strap runs beside the input pair's sumn strap, and
+# sumn's track lies above sump's, so top coupled 0.31 fF more to sumn than to sump, which gave
+# every stage about -4.7 mV of output offset. A vss shield between the two straps and a sump
+# strap carried on to the sumn track's height balance the two.
 set found [dict create]
 foreach item $taps {
     lassign $item channel net x y
@@ -565,9 +564,11 @@ foreach item $taps {
     }
 }
 set pair_x [tcl::mathfunc::min {*}[lmap tap [dict get $found sumn] {lindex $tap 0}]]
-set strap [lindex [lsort -real -index 0 [lmap tap [dict get $found top] {
-    expr {[lindex $tap 0] > $pair_x ? $tap : [continue]}
-}]] 0]
+foreach strap [lsort -real -index 0 [dict get $found top]] {
+    if {[lindex $strap 0] > $pair_x} {
+        break
+    }
+}
 set shield_x [expr {($pair_x + [lindex $strap 0]) / 2.0}]
 set vss_y [dict get $track_y ota_input vss]
 rect metal2 [expr {$shield_x - 0.13}] [lindex $strap 1] [expr {$shield_x + 0.13}] $vss_y
