@@ -136,8 +136,11 @@ the triangle must follow cal_stage:
 The triangle is centred on zero differential input. The averaging is exact
 while stage 6's four readings stay within 0.5 to 1.5 flash steps of zero.
 They lie at 1.4 steps, so the sum of the output offsets of the stages in
-front of stage 6 must stay under about 25 mV, which OTA offsets of 3 sigma of
-one sign in all six stages exceed.
+front of stage 6 must stay under about 25 mV (0.1 step), which OTA offsets
+of 3 sigma of one sign in all six stages exceed. Beyond that one of stage
+6's settings reads wholly in an outer flash bin, and its sum lands exactly
+on that bin's centre. The estimator then keeps the design step (2.8 steps)
+for that pair of stage 6 instead of a step that would read short.
 
 cal_busy is high from the edge that accepts cal_start to the edge that writes
 stage 1, and cal_done rises with its fall. valid is low throughout, and the

@@ -120,17 +120,15 @@ Not met, and listed in signoff/pending:
 - Stage 6's calibration readings lie 1.4 flash steps out, and the triangle
   averages them exactly only within 0.5 to 1.5 steps. OTA offsets of
   3 sigma of one sign in all six stages take stage 6's calibration residue
-  to 0.60 V and bias D6 (calibration_offset_range).
+  to 0.628 V and bias D6 (calibration_offset_range). Three attempts are
+  recorded in doc/calibration_attempts.rst.
 - The OTA's gain at a full-scale swing of 0.25 V a side is 40.8 dB at ss_hot
   on the schematic, against the 46 dB that the plan budgets (ota_swing_gain).
-- The drawn core has a systematic output offset near -4.8 mV a stage at tt,
-  from an unbalanced coupling of the top-plate clock line to the two summing
-  nodes (core_offset_balance).
 - The loop crossover of the extracted core is 46.9 to 60.4 MHz, under the
   80 MHz that the plan budgets (ota_crossover).
 - The estimator's test with readings 1.25 mV inside a flash threshold misses
-  its bound of 0.05 step and runs as an expected failure
-  (estimator_beside_threshold).
+  its bound of 0.05 step (D1 is 2.92 steps off) and runs as an expected
+  failure (estimator_beside_threshold). Its attempts are in the same page.
 
 Run times on this machine (eight cores):
 
