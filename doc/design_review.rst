@@ -43,8 +43,9 @@ it is still open.
        thresholds, so every DAC step came out as one flash step.
      - serious
      - Interstage gain 2.4, ABBA pairs, 64 averaged pairs with fractional
-       bits and a 0.5 LSB triangle on the input. The transistor run takes its
-       coefficients from the stage bench through the engine's estimator.
+       bits and a triangle on the input, first of 0.5 LSB and now of one
+       flash step at the flash. The transistor run takes its coefficients
+       from the stage bench through the engine's estimator.
      - tests/test_pipeline.py (estimator on readings 1.25 mV inside a flash
        threshold, which still misses its 0.05 step bound and is kept as an
        expected failure); the adc bench's stage bench and the engine's
@@ -173,8 +174,9 @@ output, and simulated nothing. The numbers follow that review.
        numpy twin's calibration with seeded OTA offsets up to 3 sigma
        (tests/test_pipeline.py) keeps every calibration residue within Vref.
        Offsets of 3 sigma of one sign in all six stages take stage 6's
-       residue to 0.60 V, which a test records and signoff/pending lists
-       (calibration_offset_range). Rows model_sndr and model_dnl draw
+       residue to 0.628 V, which a test records and signoff/pending lists
+       (calibration_offset_range, with its attempts in
+       doc/calibration_attempts.rst). Rows model_sndr and model_dnl draw
        seeded offsets in every run.
    * - 12
      - The planted fault of the stage thresholds cannot move a model figure,
