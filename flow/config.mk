@@ -16,6 +16,9 @@ export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.40
+# padded cells cut pin access and detailed routing to about half their time, at the same utilisation
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # repair at both ends of the library, not at the platform's typical view
 export CORNERS = slow fast
