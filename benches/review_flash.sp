@@ -87,7 +87,8 @@ save v(inp) v(inn) v(o6p) v(o6n) v(p1e) v(p2e) v(f2) v(f1) v(f0)
 tran 0.1n $&stop 0 1n
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+* klu takes steps down to 0.1 ps near edges, which 7 digits print as equal times
+option numdgt=12
 wrdata review_flash.txt v(inp) v(inn) v(o6p) v(o6n) v(p1e) v(p2e) v(f2) v(f1) v(f0)
 .endc
 

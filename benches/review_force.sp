@@ -58,14 +58,15 @@ xs3 o2p o2n o3p o3n vrefp vrefn vcm t125p t75p t75n t125n vcmi vbp vbpc vbnc vbn
 * the operating point leaves the summing nodes floating, so hold them near vcmi while it is solved
 .ic v(xs2.xcore.sump)=0.89 v(xs2.xcore.sumn)=0.89 v(xs3.xcore.sump)=0.89 v(xs3.xcore.sumn)=0.89
 
-* klu cut the run from 120 to 88 s at tt and moved force_error_pct from 0.0468 to 0.0509
+* klu cut the run from 120 to 88 s at tt and moved force_error_pct from 0.0468 to 0.0509; its steps near
+* edges are short enough that the waveform is written with 12 digits
 .options klu
 
 .control
 save v(o2p) v(o2n) v(p1e) v(force_dh)
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 
 tran 0.1n $&stop 0 0.2n
 wrdata review_force_toggled.txt v(o2p) v(o2n) v(p1e) v(force_dh)
