@@ -98,3 +98,14 @@ clean:
 .PHONY: flow
 flow:
 	python3 flow/flow.py
+
+# outside CI: the ota's dc gain at a full-scale swing of 0.25 V a side, schematic, at tt and ss_hot
+.PHONY: ota-swing
+ota-swing: netlist
+	@mkdir -p build/ota_swing
+	@printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > build/ota_swing/.spiceinit
+	@for corner in tt ss_hot; do \
+		(cd build/ota_swing && ngspice -b ../../benches/ota_swing_$$corner.sp > $$corner.log 2>&1) || exit 1; \
+		echo "== $$corner"; grep -E '^(vcmi_v|summing|peak_db|high_side_db|low_side_db|swing_gain_db|swing_gain_02_db)' build/ota_swing/$$corner.log; \
+		test $$(grep -c '^swing_gain_db = [0-9]' build/ota_swing/$$corner.log) -eq 2 || exit 1; \
+	done
