@@ -64,6 +64,8 @@ foreach shift 0 0.035
   echo "pfet cascode vsd $&@m.xota.xm26.msky130_fd_pr__pfet_01v8_lvt[vds] vdsat $&@m.xota.xm26.msky130_fd_pr__pfet_01v8_lvt[vdsat]"
   echo "nfet cascode vds $&@m.xota.xm3.msky130_fd_pr__nfet_01v8_lvt[vds] vdsat $&@m.xota.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat]"
   echo "input vds $&@m.xota.xm4.msky130_fd_pr__nfet_01v8_lvt[vds] vdsat $&@m.xota.xm4.msky130_fd_pr__nfet_01v8_lvt[vdsat]"
+  echo "tail cascode vds $&@m.xota.xm5.msky130_fd_pr__nfet_01v8_lvt[vds] vdsat $&@m.xota.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat]"
+  echo "triode vds $&@m.xota.xm6.msky130_fd_pr__nfet_01v8_lvt[vds]"
   alter vin_p dc = 0
 end
 .endc
