@@ -259,8 +259,8 @@ def draw_bias():
     sheet.mos("nfet_01v8", 300, 300, "vbp", "iref", "vss", "vss", **sink, note="second sink")
 
     sheet.text(0, -460, "low-voltage cascode for the pfet stack", 0.25)
-    sheet.mos("pfet_01v8_lvt", 0, -300, "vbpc", "vbpc", "vdd", "vdd", W=5, L=2, nf=1,
-              note="weak diode, w 5 moves 0.07 v of the load's vsd to the pfet cascode at ss_hot")
+    sheet.mos("pfet_01v8_lvt", 0, -300, "vbpc", "vbpc", "vdd", "vdd", W=3, L=2, nf=1,
+              note="weak diode, vsd of the load near 0.25 v")
     sheet.mos("pfet_01v8_lvt", 200, -300, "pa", "vbp", "vdd", "vdd", **SIZES["load"], note="one ota unit")
     sheet.mos("pfet_01v8_lvt", 200, -180, "vbp", "vbpc", "pa", "vdd", **SIZES["pcasc"], note="ota cascode unit")
 
