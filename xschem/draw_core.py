@@ -26,12 +26,12 @@ UNITS = 4
 SIZES = {
     "input": dict(W=8, L=0.4, nf=4),
     "ncasc": dict(W=18, L=2.6, nf=2),
-    "pcasc": dict(W=10, L=0.35, nf=2),
-    "load": dict(W=15, L=1, nf=2),
+    "pcasc": dict(W=20, L=0.35, nf=4),
+    "load": dict(W=30, L=1, nf=4),
     "tail": dict(W=3, L=0.5, nf=1),
     "tailcasc": dict(W=20, L=0.5, nf=4),
 }
-HEADROOM = dict(L=9)
+HEADROOM = dict(L=6)
 MIM_UNIT = dict(W=3, L=3)
 
 
@@ -153,9 +153,9 @@ def draw_ota():
             x = side * 1200 + unit * 250
             note = unit == 0
             sheet.mos("pfet_01v8_lvt", x, -300, node_p, "vbp", "vdd", "vdd", **SIZES["load"],
-                      note="load, l 1 for gain, low vdsat for swing at 1.62 v" if note else None)
+                      note="load, l 1 for gain, w 30 for vdsat near 0.17 v at ss_hot" if note else None)
             sheet.mos("pfet_01v8_lvt", x, -180, drain, "vbpc", node_p, "vdd", **SIZES["pcasc"],
-                      note="pfet cascode, minimum lvt length" if note else None)
+                      note="pfet cascode, minimum lvt length, w 20 for vdsat near 0.15 v at ss_hot" if note else None)
             sheet.mos("nfet_01v8_lvt", x, -60, drain, "vbnc", node_n, "vss", **SIZES["ncasc"],
                       note="l 2.6 sets the second pole, pm 72 to 73.5 deg on the extracted core" if note else None)
             sheet.mos("nfet_01v8_lvt", x, 60, node_n, gate_in, "tail", "vss", **SIZES["input"],
@@ -259,8 +259,8 @@ def draw_bias():
     sheet.mos("nfet_01v8", 300, 300, "vbp", "iref", "vss", "vss", **sink, note="second sink")
 
     sheet.text(0, -460, "low-voltage cascode for the pfet stack", 0.25)
-    sheet.mos("pfet_01v8_lvt", 0, -300, "vbpc", "vbpc", "vdd", "vdd", W=3, L=2, nf=1,
-              note="weak diode, vsd of the load near 0.25 v")
+    sheet.mos("pfet_01v8_lvt", 0, -300, "vbpc", "vbpc", "vdd", "vdd", W=6, L=2, nf=1,
+              note="weak diode, w 6 for the wider cascode, vsd of the load near 0.33 v at ss_hot")
     sheet.mos("pfet_01v8_lvt", 200, -300, "pa", "vbp", "vdd", "vdd", **SIZES["load"], note="one ota unit")
     sheet.mos("pfet_01v8_lvt", 200, -180, "vbp", "vbpc", "pa", "vdd", **SIZES["pcasc"], note="ota cascode unit")
 
@@ -271,7 +271,8 @@ def draw_bias():
     sheet.mos("nfet_01v8_lvt", 500, 60, "nb", "vcmi", "tb", "vss", **SIZES["input"],
               note="input unit, gate on the cascode drain")
     sheet.resistor(520, 200, "tb", "rb", "vss", **HEADROOM,
-                   note="the drop at one unit current is the vds of the ota tail cascode")
+                   note="the drop at one unit current is the vds of the ota tail cascode, "
+                   "l 6 leaves it 0.07 v above vdsat at ss_hot and gives the rest to the nfet cascode")
     sheet.mos("nfet_01v8_lvt", 500, 320, "rb", "vcm", "vss", "vss", **SIZES["tail"], note="ota triode unit at vcm")
 
     sheet.text(800, -460, "vbnc: weak diode over the raised tail replica", 0.25)
