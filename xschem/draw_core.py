@@ -254,11 +254,9 @@ def draw_bias():
 
     sheet.text(-200, -460, "reference mirror", 0.25)
     sheet.mos("nfet_01v8", -200, 300, "iref", "iref", "vss", "vss", **sink, note="10 ua reference")
-    sheet.mos("nfet_01v8", 0, 300, "vbpc", "iref", "vss", "vss", **sink, note="two sinks give 20 ua")
-    sheet.mos("nfet_01v8", 100, 300, "vbpc", "iref", "vss", "vss", **sink, note="second sink")
-    for index in range(4):
-        sheet.mos("nfet_01v8", 200 + 100 * index, 300, "vbp", "iref", "vss", "vss", **sink,
-                  note="four sinks give 40 ua a unit, twice the ota current for the crossover" if index == 0 else None)
+    sheet.mos("nfet_01v8", 0, 300, "vbpc", "iref", "vss", "vss", **sink, note="1:1, 10 ua")
+    sheet.mos("nfet_01v8", 200, 300, "vbp", "iref", "vss", "vss", **sink, note="two sinks give 20 ua")
+    sheet.mos("nfet_01v8", 300, 300, "vbp", "iref", "vss", "vss", **sink, note="second sink")
 
     sheet.text(0, -460, "low-voltage cascode for the pfet stack", 0.25)
     sheet.mos("pfet_01v8_lvt", 0, -300, "vbpc", "vbpc", "vdd", "vdd", W=6, L=2, nf=1,
