@@ -25,10 +25,10 @@ JUNCTIONS = (
 UNITS = 4
 SIZES = {
     "input": dict(W=8, L=0.4, nf=4),
-    "ncasc": dict(W=18, L=2.2, nf=2),
+    "ncasc": dict(W=18, L=2.6, nf=2),
     "pcasc": dict(W=20, L=0.35, nf=4),
     "load": dict(W=30, L=1, nf=4),
-    "tail": dict(W=1.5, L=0.25, nf=1),
+    "tail": dict(W=3, L=0.5, nf=1),
     "tailcasc": dict(W=20, L=0.5, nf=4),
 }
 HEADROOM = dict(L=6)
@@ -157,14 +157,14 @@ def draw_ota():
             sheet.mos("pfet_01v8_lvt", x, -180, drain, "vbpc", node_p, "vdd", **SIZES["pcasc"],
                       note="pfet cascode, minimum lvt length" if note else None)
             sheet.mos("nfet_01v8_lvt", x, -60, drain, "vbnc", node_n, "vss", **SIZES["ncasc"],
-                      note="l 2.2 sets the second pole, pm 68.9 to 72.5 deg on the schematic" if note else None)
+                      note="l 2.6 sets the second pole, pm 72 to 73.5 deg on the extracted core" if note else None)
             sheet.mos("nfet_01v8_lvt", x, 60, node_n, gate_in, "tail", "vss", **SIZES["input"],
                       note="gm/id near 17 at 20 ua a unit, l 0.4 for gain" if note else None)
             sheet.mos("nfet_01v8_lvt", x, 180, "tail", "vbnt", "cmfb", "vss", **SIZES["tailcasc"],
                       note="tail cascode, l 0.5 keeps the cmfb node pole above the cm crossover while sampling"
                       if note else None)
             sheet.mos("nfet_01v8_lvt", x, 300, "cmfb", sense, "vss", "vss", **SIZES["tail"],
-                      note="triode cmfb, vds 0.05 v so a full-swing low output stays in triode, l 0.25 for a quarter of the gate load" if note else None)
+                      note="triode cmfb, vds 0.05 v so a full-swing low output stays in triode" if note else None)
     sheet.write(HERE / "ota.sch")
     symbol(HERE / "ota.sym", OTA_PORTS)
 
