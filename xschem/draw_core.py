@@ -31,7 +31,7 @@ SIZES = {
     "tail": dict(W=3, L=0.5, nf=1),
     "tailcasc": dict(W=20, L=0.5, nf=4),
 }
-HEADROOM = dict(L=5)
+HEADROOM = dict(L=6)
 MIM_UNIT = dict(W=3, L=3)
 
 
@@ -272,7 +272,7 @@ def draw_bias():
               note="input unit, gate on the cascode drain")
     sheet.resistor(520, 200, "tb", "rb", "vss", **HEADROOM,
                    note="the drop at one unit current is the vds of the ota tail cascode, "
-                   "l 5 leaves it 0.04 v above vdsat at ss_hot and gives the rest to the nfet cascode")
+                   "l 6 leaves it 0.07 v above vdsat at ss_hot and gives the rest to the nfet cascode")
     sheet.mos("nfet_01v8_lvt", 500, 320, "rb", "vcm", "vss", "vss", **SIZES["tail"], note="ota triode unit at vcm")
 
     sheet.text(800, -460, "vbnc: weak diode over the raised tail replica", 0.25)
