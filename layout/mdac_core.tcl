@@ -2,8 +2,8 @@
 set units 4
 set input {8 0.4 4}
 set ncasc {18 2.6 2}
-set pcasc {10 0.35 2}
-set load {15 1 2}
+set pcasc {20 0.35 2}
+set load {30 1 3}
 set tail {3 0.5 1}
 set tailcasc {20 0.5 4}
 set switch_n {6 0.15 2}

@@ -26,8 +26,8 @@ UNITS = 4
 SIZES = {
     "input": dict(W=8, L=0.4, nf=4),
     "ncasc": dict(W=18, L=2.6, nf=2),
-    "pcasc": dict(W=20, L=0.35, nf=4),
-    "load": dict(W=30, L=1, nf=4),
+    "pcasc": dict(W=20, L=0.35, nf=2),
+    "load": dict(W=30, L=1, nf=3),
     "tail": dict(W=3, L=0.5, nf=1),
     "tailcasc": dict(W=20, L=0.5, nf=4),
 }
