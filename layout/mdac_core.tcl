@@ -2,6 +2,7 @@
 set units 4
 set input {8 0.4 4}
 set ncasc {18 2.6 2}
+# the wide pfets keep fingers of 10 um, so that every p diffusion lies within 15 um of a tap (LU.3)
 set pcasc {20 0.35 2}
 set load {30 1 3}
 set tail {3 0.5 1}
