@@ -519,6 +519,10 @@ bias and triode-transistor common-mode feedback at 3.3 V.
        swing a side at 1.62 V.
    * - Input pair on nfet_01v8_lvt, pfet loads and cascodes on pfet_01v8_lvt
      - The standard-threshold devices leave no headroom at 1.62 V.
+   * - Wide pfet load and cascode (W 30 and 20 um a unit) and a tail cascode
+       held about 0.07 V above its Vdsat at ss_hot
+     - Both cascodes leave triode at a full-scale swing of 0.25 V a side at
+       1.62 V only with the lowest Vdsat that the stack can give them.
    * - Lengths above minimum (input 0.4 um, nfet cascode 2.6 um, pfet load 1 um)
      - A single stage must reach about 55 dB; the report's minimum lengths gave
        about 43 dB.
