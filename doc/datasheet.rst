@@ -521,8 +521,9 @@ bias and triode-transistor common-mode feedback at 3.3 V.
      - The standard-threshold devices leave no headroom at 1.62 V.
    * - Wide pfet load and cascode (W 30 and 20 um a unit) and a tail cascode
        held about 0.07 V above its Vdsat at ss_hot
-     - Both cascodes leave triode at a full-scale swing of 0.25 V a side at
-       1.62 V only with the lowest Vdsat that the stack can give them.
+     - At 1.62 V and a swing of 0.25 V a side both cascodes sit near triode.
+       The lower Vdsat of the pfets and the headroom taken from the tail
+       raise the OTA's gain there from 40.3 to 45.8 to 48.6 dB at ss_hot.
    * - Lengths above minimum (input 0.4 um, nfet cascode 2.6 um, pfet load 1 um)
      - A single stage must reach about 55 dB; the report's minimum lengths gave
        about 43 dB.
