@@ -31,7 +31,7 @@ SIZES = {
     "tail": dict(W=3, L=0.5, nf=1),
     "tailcasc": dict(W=20, L=0.5, nf=4),
 }
-HEADROOM = dict(L=6)
+HEADROOM = dict(L=7)
 MIM_UNIT = dict(W=3, L=3)
 
 
@@ -272,7 +272,8 @@ def draw_bias():
               note="input unit, gate on the cascode drain")
     sheet.resistor(520, 200, "tb", "rb", "vss", **HEADROOM,
                    note="the drop at one unit current is the vds of the ota tail cascode, "
-                   "l 6 leaves it 0.07 v above vdsat at ss_hot and gives the rest to the nfet cascode")
+                   "l 7 leaves it 0.09 v above vdsat at ss_hot and gives the rest to the nfet cascode; "
+                   "at l 6 the chain's common mode missed at ff, -20 c, 1.98 v")
     sheet.mos("nfet_01v8_lvt", 500, 320, "rb", "vcm", "vss", "vss", **SIZES["tail"], note="ota triode unit at vcm")
 
     sheet.text(800, -460, "vbnc: weak diode over the raised tail replica", 0.25)
