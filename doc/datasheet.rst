@@ -520,10 +520,10 @@ bias and triode-transistor common-mode feedback at 3.3 V.
    * - Input pair on nfet_01v8_lvt, pfet loads and cascodes on pfet_01v8_lvt
      - The standard-threshold devices leave no headroom at 1.62 V.
    * - Wide pfet load and cascode (W 30 and 20 um a unit) and a tail cascode
-       held about 0.07 V above its Vdsat at ss_hot
+       held about 0.09 V above its Vdsat at ss_hot
      - At 1.62 V and a swing of 0.25 V a side both cascodes sit near triode.
        The lower Vdsat of the pfets and the headroom taken from the tail
-       raise the OTA's gain there from 40.3 to 45.8 to 48.6 dB at ss_hot.
+       raise the OTA's gain there from 40.3 to 43.5 to 47.0 dB at ss_hot.
    * - Lengths above minimum (input 0.4 um, nfet cascode 2.6 um, pfet load 1 um)
      - A single stage must reach about 55 dB; the report's minimum lengths gave
        about 43 dB.

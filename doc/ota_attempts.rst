@@ -56,18 +56,26 @@ against 0.177 V, while the tail cascode kept 0.225 V against 0.090 V.
      - Attempt 4 with the headroom resistor at L 5
      - 49.3 / 47.2 dB, but cm_error 20.5 mV at ss_cold
      - Dropped
+   * - 6
+     - Attempt 4 drawn, then the headroom resistor at L 7
+     - 47.0 / 43.5 dB (54.7 / 51.8 dB at tt); cm_error at most 18.8 mV over
+       the crossings and 12.5 mV at ss_cold
+     - Kept
 
-Attempt 4 is drawn with the load as W 30 in three fingers and the cascode
+Attempt 4 was drawn with the load as W 30 in three fingers and the cascode
 as W 20 in two, because fingers over 10 um broke the kit's rule LU.3
 (p diffusion within 15 um of a tap) and four fingers took the core to
-17,507 um2, over its area bound. As committed it gives 55.1 / 52.5 dB at tt
-and 48.6 / 45.8 dB at ss_hot. With the summing nodes at vcmi the budget of
-46 dB is met with 2.6 dB to spare, and with them 35 mV above it falls short
-by 0.2 dB. Lower resistor lengths buy more swing gain only with the
-common-mode error of the chain over its bound, because the tail cascode then
-sits near Vdsat and the triode devices' Vds follows the summing nodes again.
-A higher gain at full swing needs a different stack (a second stage or gain
-boosting).
+17,507 um2, over its area bound. Drawn, it gave 48.6 / 45.8 dB at ss_hot,
+but the chain's common-mode error reached 21.4 mV at ff, -20 C, 1.98 V with
+passives low and 20.0 mV at ff, 85 C, 1.62 V with passives low
+(``make crossings``), over its 20 mV limit. The headroom resistor went back
+to L 7 (attempt 6), which keeps every crossing within the limit and gives
+47.0 dB at ss_hot with the summing nodes at vcmi, 1.0 dB over the budget,
+and 43.5 dB with them 35 mV above it, 2.5 dB under. A shorter resistor buys
+more swing gain only with the chain's common-mode error over its bound,
+because the tail cascode then sits near Vdsat and the triode devices' Vds
+follows the summing nodes again. A higher gain at full swing needs a
+different stack (a second stage or gain boosting).
 
 Loop crossover
 --------------
@@ -102,8 +110,8 @@ schematic, where the committed core crosses over at 83.5, 92.4, 69.7 and
        48.0 degrees and swing gain 43.2 dB
      - Dropped
 
-The committed core, drawn with the wide pfets, crosses over at 53.1, 59.7,
-46.8 and 48.1 MHz (ota bench, extracted). Reaching 80 MHz at ss_hot and
+The committed core, drawn with the wide pfets, crosses over at 53.1, 59.6,
+46.7 and 48.0 MHz (ota bench, extracted). Reaching 80 MHz at ss_hot and
 ff_hot would take about 1.7 times the extracted core's gm/C. Twice the
 current gives only 1.36 times the gm and uses up headroom that 1.62 V does
 not have, a shorter input pair breaks the offset bound, and the CMFB gates
