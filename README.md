@@ -122,10 +122,13 @@ Not met, and listed in signoff/pending:
   3 sigma of one sign in all six stages take stage 6's calibration residue
   to 0.628 V and bias D6 (calibration_offset_range). Three attempts are
   recorded in doc/calibration_attempts.rst.
-- The OTA's gain at a full-scale swing of 0.25 V a side is 40.8 dB at ss_hot
-  on the schematic, against the 46 dB that the plan budgets (ota_swing_gain).
-- The loop crossover of the extracted core is 46.9 to 60.4 MHz, under the
-  80 MHz that the plan budgets (ota_crossover).
+- The OTA's gain at a full-scale swing of 0.25 V a side at ss_hot is
+  47.0 dB on the schematic with the summing nodes at vcmi, but 43.5 dB with
+  them 35 mV above it as in the converter, against the 46 dB that the plan
+  budgets (ota_swing_gain). It was 40.3 dB before the pfets were widened.
+- The loop crossover of the extracted core is 46.7 to 59.6 MHz, under the
+  80 MHz that the plan budgets (ota_crossover). The attempts on both OTA
+  rows are in doc/ota_attempts.rst.
 - The estimator's test with readings 1.25 mV inside a flash threshold misses
   its bound of 0.05 step (D1 is 2.92 steps off) and runs as an expected
   failure (estimator_beside_threshold). Its attempts are in the same page.
