@@ -58,8 +58,8 @@ xs3 o2p o2n o3p o3n vrefp vrefn vcm t125p t75p t75n t125n vcmi vbp vbpc vbnc vbn
 * the operating point leaves the summing nodes floating, so hold them near vcmi while it is solved
 .ic v(xs2.xcore.sump)=0.89 v(xs2.xcore.sumn)=0.89 v(xs3.xcore.sump)=0.89 v(xs3.xcore.sumn)=0.89
 
-* klu cut the run from 120 to 88 s at tt and moved force_error_pct from 0.0468 to 0.0509; its steps near
-* edges are short enough that the waveform is written with 12 digits
+* klu cut the run from 120 to 88 s at tt; its steps near edges are so short that the waveform needs
+* 12 digits, and with 7 the error at tt read 0.05% instead of 0.0006%
 .options klu
 
 .control
