@@ -14,12 +14,12 @@ to 1.98 V), temperature (-20 to 85 C), process and passive ranges:
 
 The last two crossings name no passives, so they keep the locked corners'
 pairing. Every figure below comes from one run of ``make crossings``
-(``SIM_JOBS=3``), which writes a scratch configuration that adds these
-corners to signoff/gaincal.toml and runs ``signoff sim`` on each testbench
-with no mismatch. The comp testbench therefore gives one nominal comparator,
-and its offset is not judged against the sigma row. mdac_core is simulated as
-extracted from its layout in every testbench, and the other blocks from their
-schematics.
+(``SIM_JOBS=4``, commit 084d9e9), which writes a scratch configuration that
+adds these corners to signoff/gaincal.toml and runs ``signoff sim`` on each
+testbench with no mismatch. The comp testbench therefore gives one nominal
+comparator, and its offset is not judged against the sigma row. mdac_core is
+simulated as extracted from its layout in every testbench, and the other
+blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -33,67 +33,67 @@ schematics.
      - ss_hot_1v98_high_rc
    * - ota_gain, dB (ota)
      - at least 50
-     - 56.58
-     - 53.60
-     - 53.15
-     - 58.80
-     - 57.72
+     - 55.35
+     - 54.34
+     - 54.12
+     - 57.99
+     - 56.87
    * - ota_pm, deg (ota)
      - 60 to 75
-     - 71.46
-     - 74.21
-     - 74.58
-     - 73.68
-     - 73.43
+     - 71.80
+     - 74.31
+     - 74.39
+     - 73.94
+     - 73.53
    * - cmfb_pm, deg (ota)
      - at least 45
-     - 80.16
-     - 81.54
-     - 82.79
-     - 80.39
-     - 78.99
+     - 80.40
+     - 81.77
+     - 82.89
+     - 80.72
+     - 79.11
    * - cmfb_pm_sample, deg (ota)
      - at least 45
-     - 53.17
-     - 63.28
-     - 64.23
-     - 61.78
-     - 55.11
+     - 54.66
+     - 64.08
+     - 64.46
+     - 62.82
+     - 55.40
    * - ota_pm_cal, deg (ota)
      - at least 60
-     - 66.89
-     - 71.71
-     - 71.74
-     - 71.30
-     - 70.65
+     - 67.35
+     - 71.86
+     - 71.59
+     - 71.62
+     - 70.78
    * - settle, ns (settle)
      - at most 55
-     - 14.29
-     - 21.56
-     - 26.92
-     - 11.82
-     - 23.54
+     - 13.99
+     - 19.47
+     - 21.22
+     - 11.51
+     - 19.20
    * - startup, us (startup)
      - at most 10
+     - 0.132
+     - 0.108
      - 0.148
-     - 0.143
-     - 0.188
-     - 0.123
-     - 0.253
+     - 0.103
+     - 0.222
    * - comparator offset, mV (comp, nominal)
      - not judged
-     - 3.86
-     - 4.29
-     - 5.29
-     - 2.14
-     - 1.54
+     - 4.86
+     - 5.30
+     - 5.30
+     - 1.59
+     - 1.65
    * - comparator decision, ns (comp, nominal)
      - not judged
-     - 1.60
-     - 0.95
-     - 1.00
-     - 0.65
-     - 0.89
+     - 1.59
+     - 1.01
+     - 0.93
+     - 0.64
+     - 0.91
    * - review_flash_errors (review_flash)
      - at most 0
      - 0
@@ -104,19 +104,21 @@ schematics.
    * - review_force_error, % (review_force)
      - at most 0.1
      - 0.0001
-     - 0.0003
-     - 0.0002
-     - 0.0000
+     - 0.0001
+     - 0.0001
+     - 0.0027
      - 0.0003
    * - cm_error, mV (chain)
      - at most 20
-     - 18.38
-     - 17.30
-     - 16.39
-     - 12.94
-     - 6.71
+     - 11.07
+     - 18.77
+     - 17.13
+     - 13.10
+     - 8.07
 
 review_flash also saw all four flash codes in order at every crossing. Every
 block works and every row is met at every crossing. The smallest margins are
-ota_pm at ff_hot_1v62_high_rc (0.42 degrees under its upper limit) and
-cm_error at ss_cold_low_rc (1.6 mV).
+ota_pm at ff_hot_1v62_high_rc (0.61 degrees under its upper limit) and
+cm_error at ff_hot_1v62_low_rc (1.2 mV). With the bias's headroom resistor
+at L 6 instead of L 7, cm_error was 21.4 mV at ff_cold_1v98_low_rc and
+20.0 mV at ff_hot_1v62_low_rc, which is why the resistor is L 7.

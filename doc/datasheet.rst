@@ -229,7 +229,7 @@ Results
 
 Every row of the specification and of the project is given below at every
 corner, as printed by the whole ``signoff run`` inside ``make check`` (.ci/run
-on a clean clone of commit 6e97d38). The corners are tt at 1.8 V and
+on a clean clone of commit 084d9e9). The corners are tt at 1.8 V and
 27 C, ss at 1.62 V and -20 C (ss_cold) and 85 C (ss_hot) with high
 resistors and capacitors, and ff at 1.98 V and 85 C (ff_hot) with low
 resistors and capacitors. The source column names the run: transistors with
@@ -268,7 +268,7 @@ model then calibrates itself through the engine's RTL with the triangle of
 the calibration section, and converts a 4096-point coherent sine (383
 cycles, -1 dBFS) and a 16,384-point ramp that overdrives both ends by 10%.
 
-.. list-table:: Block-bench figures at each corner (model bench, 6e97d38)
+.. list-table:: Block-bench figures at each corner (model bench, 084d9e9)
    :header-rows: 1
 
    * - Figure
@@ -277,58 +277,58 @@ cycles, -1 dBFS) and a 16,384-point ramp that overdrives both ends by 10%.
      - ss_hot
      - ff_hot
    * - Stage gain
-     - 2.3994
-     - 2.3941
-     - 2.3846
-     - 2.4022
+     - 2.3959
+     - 2.3896
+     - 2.3851
+     - 2.3982
    * - OTA DC gain, dB
-     - 57.66
-     - 56.79
-     - 54.75
-     - 57.55
+     - 56.41
+     - 55.46
+     - 54.44
+     - 56.54
    * - Summing-node parasitic, fF
-     - 176.8
-     - 176.4
-     - 174.7
+     - 177.6
      - 177.1
+     - 175.0
+     - 177.9
    * - Stage output offset, mV
-     - -4.73
-     - -3.92
-     - -3.47
-     - -6.27
+     - 0.50
+     - 0.08
+     - 0.49
+     - 0.23
    * - Amplify-phase output noise, uV rms
-     - 372
-     - 431
-     - 439
-     - 419
+     - 375
+     - 430
+     - 441
+     - 424
    * - Input-referred noise a stage sample, uV rms (estimate)
-     - 242
+     - 243
      - 248
-     - 274
-     - 268
+     - 275
+     - 269
    * - SNDR before calibration, dB
-     - 48.13
-     - 48.02
-     - 47.35
-     - 48.19
+     - 48.06
+     - 47.87
+     - 47.55
+     - 48.10
    * - SNDR after calibration, dB
-     - 48.04
-     - 48.13
-     - 47.95
-     - 48.19
+     - 48.15
+     - 48.24
+     - 47.91
+     - 48.11
 
-The SNDR after calibration is 47.95 dB at the worst corner (ss_hot), an
+The SNDR after calibration is 47.91 dB at the worst corner (ss_hot), an
 ENOB of 7.67 bits. Because the drawn core's effective Cs:Cf lies about 1%
-above 7:5, its stage gain of 2.384 to 2.402 is close to the design value of
-2.4, so the design coefficients already give 47.4 to 48.2 dB. The largest
-absolute DNL after calibration is 0.36 LSB at tt and 0.31 to 0.45 LSB over
+above 7:5, its stage gain of 2.385 to 2.398 is close to the design value of
+2.4, so the design coefficients already give 47.5 to 48.1 dB. The largest
+absolute DNL after calibration is 0.33 LSB at tt and 0.31 to 0.43 LSB over
 the 20 mismatch samples. The stretch row of 48 dB after calibration is met
-at tt, ss_cold and ff_hot and missed by 0.05 dB at ss_hot.
+at tt, ss_cold and ff_hot and missed by 0.09 dB at ss_hot.
 
 The model agrees with the transistors. With the stage bench's fitted stages,
 the same registers and the same 32 conversions, and no noise, the two
-sine-fit rms errors differ by 0 to 0.031 LSB over the corners, and 0 to 5 of
-the 32 codes differ, each by one LSB.
+sine-fit rms errors differ by 0.005 to 0.028 LSB over the corners, and 1 to
+4 of the 32 codes differ, each by one LSB.
 
 Noise
 ~~~~~
@@ -338,7 +338,7 @@ estimate. Each stage sample carries the kT/C noise of Cs and Cf on both
 sides (186 uV rms differential at 27 C) and the OTA's noise during
 amplification, which the .noise deck integrates at the output from 1 kHz to
 10 GHz and which is referred to the input through the stage gain. The sum is
-242 to 274 uV rms a stage sample over the corners, and the model adds it as
+243 to 275 uV rms a stage sample over the corners, and the model adds it as
 seeded Gaussian noise at every stage. Referred to the converter's input it
 is about 0.07 LSB rms, against 0.29 LSB rms of quantisation noise.
 
@@ -359,15 +359,16 @@ Engine layout
 ~~~~~~~~~~~~~
 
 flow/flow.py takes the engine through the kit's stock OpenROAD flow on
-sky130hd (the flow bench). The engine synthesises to 11,448 standard cells
-besides fill and tap cells, placed at 30% utilisation on a die of 583 um by
-583 um. It routes with no violation, and its antennas are repaired with
-diodes. The routed design is timed with the flow's own OpenRCX parasitics
-and a 5% derate on cells and nets, with the slow library (ss, 1.60 V,
-100 C) and then the fast library (ff, 1.95 V, -40 C) alone. The worst slack
-is +0.598 ns at slow and +0.174 ns at fast, both hold on flop-to-flop paths,
-and the worst setup slack is about 30 ns. The flow took 47 CPU minutes and
-26 minutes of wall time on two threads in that run.
+sky130hd (the flow bench). The engine synthesises to 8,933 standard cells
+besides fill and tap cells, placed at 30% utilisation on a die of 517 um by
+517 um with every cell padded by a site or two. It routes with no
+violation, and its antennas are repaired with diodes. The routed design is
+timed with the flow's own OpenRCX parasitics and a 5% derate on cells and
+nets, with the slow library (ss, 1.60 V, 100 C) and then the fast library
+(ff, 1.95 V, -40 C) alone. The worst slack is +0.650 ns at slow and
++0.197 ns at fast, both hold on flop-to-flop paths, and the worst setup
+slack is about 29.5 ns. The flow took 17.3 CPU minutes and 10.3 minutes of
+wall time on two threads in that run.
 
 .. figure:: img/spectrum_tt.png
 
@@ -405,7 +406,7 @@ capacitor units form a common-centroid array of 7 by 7 units in which every
 group's centroid falls on the middle unit. The ring around them holds the
 eight units of the calibration load and the dummies. The input pair is one
 interdigitated device of 34 fingers with a dummy finger at each end. The
-core measures 13,988 um2, passes DRC in the kit's KLayout deck and in Magic's
+core measures 14,354 um2, passes DRC in the kit's KLayout deck and in Magic's
 full rules, and matches its schematic in LVS.
 
 .. figure:: img/mdac_core_layout.png
@@ -425,43 +426,43 @@ core (the CI run above).
      - ss_hot
      - ff_hot
    * - OTA DC gain, dB (schematic / extracted)
-     - 57.6 / 57.4
-     - 56.4 / 56.5
-     - 54.3 / 54.5
-     - 57.9 / 57.6
+     - 56.5 / 56.4
+     - 55.2 / 55.3
+     - 54.2 / 54.3
+     - 57.1 / 56.8
    * - Loop crossover, MHz
-     - 83.5 / 53.7
-     - 92.4 / 60.4
-     - 69.7 / 46.9
-     - 78.0 / 48.5
+     - 82.5 / 53.1
+     - 91.4 / 59.6
+     - 69.6 / 46.7
+     - 77.2 / 48.0
    * - Phase margin, deg
-     - 65.9 / 73.4
-     - 68.1 / 72.5
-     - 68.8 / 74.0
-     - 65.7 / 73.9
+     - 66.1 / 73.6
+     - 68.4 / 72.8
+     - 68.7 / 74.0
+     - 65.9 / 74.1
    * - Feedback factor
      - 0.282 / 0.244
      - 0.296 / 0.260
-     - 0.297 / 0.261
+     - 0.298 / 0.261
      - 0.266 / 0.227
    * - Summing-node parasitic capacitance (less Cs and Cf), fF
      - 114 / 178
      - 115 / 178
-     - 114 / 176
+     - 113 / 176
      - 113 / 177
    * - Settling to 0.1%, ns
-     - 10.1 / 15.6
-     - 10.5 / 17.2
-     - 17.4 / 25.6
-     - 11.0 / 18.4
+     - 10.0 / 14.2
+     - 9.7 / 15.9
+     - 10.9 / 21.2
+     - 10.8 / 16.9
 
 The nfet cascode was lengthened to centre the phase margin on the extracted
 load, so the schematic now sits lower in the window. The crossover of the
 extracted core lies below the 80 MHz that the plan budgets, which costs
 settling time but leaves more than half of the 55 ns.
 
-Wiring capacitance of the extracted core, per net (total, and the part to
-vss), in fF:
+Wiring capacitance of the extracted core of the CI run above, per net
+(total, and the part to vss), in fF:
 
 .. list-table::
    :header-rows: 1
@@ -470,33 +471,33 @@ vss), in fF:
      - Total
      - To vss
    * - sump, sumn (summing nodes)
-     - 67.4, 65.4
-     - 21.0, 20.2
+     - 68.1, 66.1
+     - 20.4, 20.2
    * - outp, outn
-     - 36.2, 36.3
-     - 9.2, 9.3
+     - 36.4, 36.3
+     - 9.5, 9.3
    * - csbp, csbn (Cs bottom plates)
-     - 71.7, 71.8
+     - 71.5, 71.8
      - 15.5, 15.6
    * - cfbp, cfbn (Cf bottom plates)
      - 52.2, 48.2
      - 10.8, 15.3
    * - inp, inn
-     - 35.7, 37.2
-     - 3.9, 4.8
+     - 35.9, 37.2
+     - 4.0, 4.8
    * - vcmi
-     - 57.0
-     - 4.8
+     - 61.1
+     - 4.9
    * - yp, yn (input pair drains)
-     - 43.1, 43.4
-     - 7.7, 12.9
+     - 43.7, 43.8
+     - 7.8, 13.2
    * - tail, cmfb
-     - 60.4, 57.9
-     - 4.6, 10.9
+     - 60.4, 58.0
+     - 4.6, 11.0
 
 The figures include the extraction of each capacitor unit's own fringe
 (about 1 fF between its plates and 1 fF from the bottom plate to the
-substrate). The whole core carries 1,178 fF of wiring.
+substrate). The whole core carries 1,263 fF of wiring.
 
 Changes from the reference design
 ---------------------------------

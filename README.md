@@ -27,7 +27,7 @@ about 9.5 raw bits, which the engine scales to 8.
 
 The figures below are printed by the whole `signoff run` of each
 configuration inside `make check`, run by .ci/run on a clean clone of commit
-6e97d38. mdac_core, the core of every stage (OTA, capacitors and
+084d9e9. mdac_core, the core of every stage (OTA, capacitors and
 switches), is simulated as extracted from its drawn layout (capacitance only)
 in every bench that uses it, and the other leaf cells (comparator,
 stage_logic, bias, ref_ladder, clock_driver) from their xschem schematics,
@@ -42,33 +42,33 @@ with its source.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| convert_tt, convert: sine-fit rms error, 32 calibrated conversions, -1 dBFS 656.25 kHz (adc) | at most 0.5 LSB | 0.2979 | 0.3054 | 0.2957 | 0.3052 |
-| power: vdd supply power while converting (adc; the ladder is fed from the external references and not counted), judged at tt | at most 14 mW | 2.077 | 1.808 | 1.835 | 2.429 |
-| settle: stage 1 to 0.1% of a full-scale residue step (settle) | at most 55 ns | 15.56 | 17.16 | 25.57 | 18.39 |
-| ota_gain: OTA DC gain, loaded by the next stage (ota) | at least 50 dB | 57.42 | 56.46 | 54.49 | 57.62 |
-| ota_pm: differential loop phase margin (ota) | 60 to 75 deg | 73.37 | 72.46 | 73.95 | 73.9 |
-| cmfb_pm: common-mode loop phase margin (ota) | at least 45 deg | 80.01 | 82.24 | 80.9 | 80.37 |
-| startup: bias and OTA common mode settled after the supply ramp (startup) | at most 10 us | 0.163 | 0.198 | 0.177 | 0.128 |
+| convert_tt, convert: sine-fit rms error, 32 calibrated conversions, -1 dBFS 656.25 kHz (adc) | at most 0.5 LSB | 0.2604 | 0.2672 | 0.2919 | 0.2945 |
+| power: vdd supply power while converting (adc; the ladder is fed from the external references and not counted), judged at tt | at most 14 mW | 2.085 | 1.811 | 1.841 | 2.439 |
+| settle: stage 1 to 0.1% of a full-scale residue step (settle) | at most 55 ns | 14.24 | 15.94 | 21.22 | 16.85 |
+| ota_gain: OTA DC gain, loaded by the next stage (ota) | at least 50 dB | 56.37 | 55.28 | 54.33 | 56.83 |
+| ota_pm: differential loop phase margin (ota) | 60 to 75 deg | 73.61 | 72.81 | 73.95 | 74.14 |
+| cmfb_pm: common-mode loop phase margin (ota) | at least 45 deg | 80.3 | 82.49 | 81.05 | 80.76 |
+| startup: bias and OTA common mode settled after the supply ramp (startup) | at most 10 us | 0.137 | 0.177 | 0.168 | 0.098 |
 | comp_offset: comparator offset sigma, 30 fixed-seed mismatch samples (comp) | at most 15 mV | 8.044 | 8.53 * | 8.63 * | 7.90 * |
-| cmfb_pm_sample: common-mode loop phase margin while sampling, outputs shorted (ota) | at least 45 deg | 58.6 | 53.63 | 56.37 | 61.64 |
-| ota_pm_cal: differential loop phase margin, next stage in calibration sampling (ota) | at least 60 deg | 70.63 | 67.24 | 70.33 | 71.58 |
-| ota_offset: OTA input offset sigma of one stage, 30 fixed-seed mismatch samples (ota_offset) | at most 3.19 mV | 2.011 | - | - | - |
-| cal_cm_shift: summing-node common mode, calibration against normal sampling (adc) | at most 10 mV | 3.145 | 1.722 | 2.76 | 4.826 |
-| pass_error: residue of a stage in pass against its input, less its offset (adc) | at most 5 mV | 0.6182 | 1.011 | 2.062 | 0.8518 |
-| stage_fit_rms: worst stage's residue fit rms within 0.8 Vref (adc) | at most 0.5 mV | 0.05302 | 0.04528 | 0.1868 | 0.1432 |
+| cmfb_pm_sample: common-mode loop phase margin while sampling, outputs shorted (ota) | at least 45 deg | 59.66 | 54.85 | 56.96 | 62.6 |
+| ota_pm_cal: differential loop phase margin, next stage in calibration sampling (ota) | at least 60 deg | 70.94 | 67.57 | 70.39 | 71.87 |
+| ota_offset: OTA input offset sigma of one stage, 30 fixed-seed mismatch samples (ota_offset) | at most 3.19 mV | 2.343 | - | - | - |
+| cal_cm_shift: summing-node common mode, calibration against normal sampling (adc) | at most 10 mV | 3.318 | 2.192 | 3.145 | 4.37 |
+| pass_error: residue of a stage in pass against its input, less its offset (adc) | at most 5 mV | 1.208 | 1.529 | 2.013 | 1.25 |
+| stage_fit_rms: worst stage's residue fit rms within 0.8 Vref (adc) | at most 0.5 mV | 0.01956 | 0.03834 | 0.05261 | 0.1191 |
 | review_flash_errors: misread flash codes, stage 6 with the flash (review_flash) | at most 0 | 0 | 0 | 0 | 0 |
-| review_force_error: stage 2 residue with force_d toggled mid-phase (review_force) | at most 0.1 % | 0.0468 | 0 | 0.0001 | 0.0008 |
-| cm_error: output common mode of three chained stages (chain) | at most 20 mV | 10.02 | 17.05 | 7.98 | 14.46 |
-| model_sndr: SNDR after calibration, 4096-point FFT (model) | at least 46 dB | 48.04 | 48.13 | 47.95 | 48.19 |
-| model_dnl: largest DNL after calibration, 20 mismatch samples (model) | at most 0.5 LSB | 0.31 to 0.45 | - | - | - |
-| model_agree: model against transistors, sine-fit rms error on the same 32 conversions (adc) | at most 0.15 LSB | 0.0145 | 0 | 0.0311 | 0.0136 |
-| model_sndr_uncal: SNDR with the design coefficients (model), stretch | at least 44 dB | 48.13 | 48.02 | 47.35 | 48.19 |
-| model_sndr_stretch: SNDR after calibration (model), stretch | at least 48 dB | 48.04 | 48.13 | 47.95 | 48.19 |
+| review_force_error: stage 2 residue with force_d toggled mid-phase (review_force) | at most 0.1 % | 0.0005 | 0 | 0.0001 | 0.001 |
+| cm_error: output common mode of three chained stages (chain) | at most 20 mV | 11.08 | 12.5 | 9.68 | 15.34 |
+| model_sndr: SNDR after calibration, 4096-point FFT (model) | at least 46 dB | 48.15 | 48.24 | 47.91 | 48.11 |
+| model_dnl: largest DNL after calibration, 20 mismatch samples (model) | at most 0.5 LSB | 0.31 to 0.43 | - | - | - |
+| model_agree: model against transistors, sine-fit rms error on the same 32 conversions (adc) | at most 0.15 LSB | 0.0046 | 0.0281 | 0.0072 | 0.0074 |
+| model_sndr_uncal: SNDR with the design coefficients (model), stretch | at least 44 dB | 48.06 | 47.87 | 47.55 | 48.09 |
+| model_sndr_stretch: SNDR after calibration (model), stretch | at least 48 dB | 48.15 | 48.24 | 47.91 | 48.11 |
 | logic_bench: failures of the engine's self-checking bench around the model (logic) | at most 0 | 0 | - | - | - |
 | logic_reset: outputs unknown after reset (logic) | at most 0 | 0 | - | - | - |
 | flow_route: routing violations of the engine after the stock OpenROAD flow (flow) | at most 0 | 0 | - | - | - |
-| flow_slack_slow: worst setup and hold slack, slow library, 5% derate (flow) | at least 0 ns | 0.598 | - | - | - |
-| flow_slack_fast: worst setup and hold slack, fast library, 5% derate (flow) | at least 0 ns | 0.174 | - | - | - |
+| flow_slack_slow: worst setup and hold slack, slow library, 5% derate (flow) | at least 0 ns | 0.6503 | - | - | - |
+| flow_slack_fast: worst setup and hold slack, fast library, 5% derate (flow) | at least 0 ns | 0.1968 | - | - | - |
 
 \* The whole run judges the mismatch rows (comp_offset, ota_offset) at tt
 alone, as the specification's mismatch rows are. The comparator's other
@@ -84,7 +84,7 @@ capacitor_via fault (a missing via in the capacitor array) is caught by LVS.
 | Row (mdac_core alone) | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | input_capacitance: capacitance at inp / inn while the core samples, fF (mdac_core_input) | at most 590 fF | 504 / 511 | 528 / 535 | 554 / 561 | 466 / 472 |
-| core_area: area of the drawn core, um2 | at most 15000 um2 | 13988 | - | - | - |
+| core_area: area of the drawn core, um2 | at most 15000 um2 | 14354 | - | - | - |
 
 review_flash also saw all four flash codes, in order, at every corner (rows
 review_flash_codes and review_flash_monotonic). The power figures at the
@@ -92,28 +92,27 @@ other corners are printed by the same runs; the specification judges power
 at tt alone. The three planted faults of gaincal.toml are caught:
 pfet_cascode_bias (the pfet cascode gates on the nfet cascode bias line, in
 the schematic and in the layout, so the extracted core carries it) fails
-ota_gain (33.2 dB at ss_cold), comparator_taps (the stage comparators'
-threshold pair on the flash taps in spice/stage.sp) fails model_sndr (34.5 to
-35.9 dB), and estimator_sign (the sign of a DAC step swapped in the
+ota_gain (34.8 dB at ss_cold), comparator_taps (the stage comparators'
+threshold pair on the flash taps in spice/stage.sp) fails model_sndr (34.4 to
+34.8 dB), and estimator_sign (the sign of a DAC step swapped in the
 estimator) fails logic_bench (91 failures). mdac_core's capacitor_via fault
 is caught by LVS.
 
 Each block's shortest bench was also run once at five crossings of the
-specification's ranges (`make crossings`, mdac_core extracted). Every row was
-met there. The thinnest margins were ota_pm at 74.58 degrees (fast, 85 C,
-1.62 V, passives high) and cm_error at 18.38 mV (slow, -20 C, 1.62 V,
-passives low). doc/crossings.rst gives every figure. At the locked corners
-the thinnest are ota_pm at ss_hot (1.05 degrees under its maximum) and
-cm_error at ss_cold (2.7 mV under its limit).
+specification's ranges (`make crossings`, mdac_core extracted, on 084d9e9).
+Every row was met there. The thinnest margins were ota_pm at 74.39 degrees
+(fast, 85 C, 1.62 V, passives high) and cm_error at 18.77 mV (fast, 85 C,
+1.62 V, passives low). doc/crossings.rst gives every figure. At the locked
+corners the thinnest are ota_pm at ff_hot (0.86 degrees under its maximum)
+and cm_error at ff_hot (4.7 mV under its limit).
 
-ota_offset is 2.01 mV on the extracted core, against 3.19 mV on the
-schematic (`signoff sim signoff/gaincal.toml ota_offset --corner tt`, before
-the nfet cascode was lengthened and the calibration load added). The
-extracted netlist gives every finger its own mismatch draw, but why the two
-differ was not investigated.
+ota_offset is 2.34 mV on the extracted core, against 3.18 mV on the
+schematic (`signoff sim signoff/gaincal.toml ota_offset --corner tt
+--schematic` on the final sizes). The extracted netlist gives every finger
+its own mismatch draw, but why the two differ was not investigated.
 
 The stretch row model_sndr_stretch (48 dB after calibration) is missed at
-ss_hot by 0.05 dB. A stretch row is printed and gates nothing.
+ss_hot by 0.09 dB. A stretch row is printed and gates nothing.
 
 Not met, and listed in signoff/pending:
 
@@ -135,28 +134,30 @@ Not met, and listed in signoff/pending:
 
 Run times on this machine (eight cores):
 
-- The whole of .ci/run on a clean clone of 6e97d38, with nothing else
-  running: 41 min 48 s of wall time and 214 CPU minutes (12,743 s user,
-  117 s system), exit 0, with both configurations ending in SIGNOFF PASS.
-  This is over the project's budget of about 180 CPU minutes and 30 minutes
-  on eight cores, and a 2-core machine would need about 107 of its 120
-  minutes. The flow bench is the cause. It takes 47 CPU minutes on two
-  threads, and signoff starts it after the mismatch samples, about 12
-  minutes into the run, so it ends 26 minutes later. It is listed in
-  signoff/pending (ci_budget). An earlier whole run without the flow, and
-  before the comp and review_flash benches took their coarser step limits,
-  took 25 min 41 s and 155 CPU minutes.
+- The whole of .ci/run on a clean clone of 084d9e9, with nothing else
+  running: 24 min 29 s of wall time and 159 CPU minutes (9,444 s user,
+  100 s system), exit 0, with both configurations ending in SIGNOFF PASS.
+  The project's budget is about 180 CPU minutes and 30 minutes on eight
+  cores, so that a 2-core machine needs about 80 of its 120 minutes.
+  signoff starts the flow bench about 11 minutes into the run, and it ends
+  10.3 minutes later.
 - Each bench's wall time a run inside that run, with the machine full, is an
-  upper bound on its CPU time, because ngspice runs on one thread: adc 18.6
-  to 21.7 minutes a corner (about 4.5 of it the stage bench), model 1.2 to
-  1.9 minutes (24 runs, and 4 more for the comparator_taps fault), chain up
-  to 4.0, review_force up to 3.3, settle up to 0.9, review_flash up to 0.7,
+  upper bound on its CPU time, because ngspice runs on one thread: adc 16.8
+  to 19.2 minutes a corner (about 5 of it the stage bench), model 1.1 to
+  1.6 minutes (24 runs, and 4 more for the comparator_taps fault), chain up
+  to 3.1, review_force up to 1.7, settle up to 0.8, review_flash up to 0.5,
   comp up to 0.4 (31 runs), ota up to 0.3, and ota_offset and startup under
-  0.1 minutes. The logic bench takes 3 seconds. Alone at tt, the model bench
-  took 61 to 76 CPU seconds, of which the model in Icarus takes 2.
+  0.1 minutes. The logic bench takes 3 seconds. The flow bench took 17.3 CPU
+  minutes on two threads. Alone at tt, the model bench took 61 to 76 CPU
+  seconds, of which the model in Icarus takes 2.
+- An earlier whole run, before the engine's correction shared its sum with
+  the estimator and before the flow padded its cells, took 41 min 48 s and
+  214 CPU minutes, 47 of them in the flow (doc/failures.rst).
 - The KLU solver gave the adc bench the same time steps and waveforms within
-  20 uV in about 40% less time than the default solver. The chain and
-  review_flash benches use it with a 1 ns step limit (doc/failures.rst).
+  20 uV in about 40% less time than the default solver. The chain,
+  review_flash and review_force benches use it. The last two write their
+  waveforms with 12 digits, because its steps near an edge can be 0.1 ps
+  apart.
 
 ## Commands
 
