@@ -232,9 +232,11 @@ output, and simulated nothing. The numbers follow that review.
        others, the plan keeps every residue within 0.75 Vref for stage gains
        up to 2.5% low and stage offsets of 7.5 mV, and residues beyond
        0.8 Vref are dropped and counted. The OTA's gain at 0.25 V a side,
-       which the plan budgets at 46 dB, is 40.8 dB at ss_hot on the schematic
-       and stays open (signoff/pending: ota_swing_gain), because residues in
-       conversion stay within about 0.2 V a side.
+       which the plan budgets at 46 dB, was 40.3 dB at ss_hot on the
+       schematic. With wider pfets it is 47.0 dB with the summing nodes at
+       vcmi and 43.5 dB with them 35 mV above it, and it stays open
+       (signoff/pending: ota_swing_gain), because residues in conversion
+       stay within about 0.2 V a side.
      - Row stage_fit_rms (at most 0.5 mV, worst stage) at every corner.
    * - 18
      - The estimator case that is an expected failure was not printed by CI.
