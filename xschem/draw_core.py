@@ -153,9 +153,9 @@ def draw_ota():
             x = side * 1200 + unit * 250
             note = unit == 0
             sheet.mos("pfet_01v8_lvt", x, -300, node_p, "vbp", "vdd", "vdd", **SIZES["load"],
-                      note="load, l 1 for gain, low vdsat for swing at 1.62 v" if note else None)
+                      note="load, l 1 for gain, w 30 for low vdsat at full swing at 1.62 v" if note else None)
             sheet.mos("pfet_01v8_lvt", x, -180, drain, "vbpc", node_p, "vdd", **SIZES["pcasc"],
-                      note="pfet cascode, minimum lvt length" if note else None)
+                      note="pfet cascode, minimum lvt length, w 20 for low vdsat at full swing" if note else None)
             sheet.mos("nfet_01v8_lvt", x, -60, drain, "vbnc", node_n, "vss", **SIZES["ncasc"],
                       note="l 2.6 sets the second pole, pm 72 to 73.5 deg on the extracted core" if note else None)
             sheet.mos("nfet_01v8_lvt", x, 60, node_n, gate_in, "tail", "vss", **SIZES["input"],
