@@ -187,12 +187,14 @@ longer sweeps that CI leaves out and that write their pages in doc/:
     make flow            # the engine through the stock OpenROAD flow, as the flow bench runs it
     make crossings       # every short bench at five crossings of the ranges
     make comp-corners    # the comparator's 30 mismatch samples at each corner
+    make ota-swing       # the OTA's gain at a full-scale swing, schematic, tt and ss_hot
 
 doc/plots.py writes the datasheet's plots from a run folder, doc/results.py
-its table of every row from the run's values.csv files, and
-doc/layout_plot.py the picture of the layout from the GDS. The first needs
-matplotlib and the second KLayout's Python module, which `make check` does
-not use.
+its table of every row from the run's values.csv files,
+doc/calibration_attempts.py the figures of doc/calibration_attempts.rst from
+the numpy twin, and doc/layout_plot.py the picture of the layout from the
+GDS. doc/plots.py needs matplotlib and doc/layout_plot.py KLayout's Python
+module, which `make check` does not use.
 
 ## Layout of the project
 
@@ -207,5 +209,5 @@ not use.
 | benches | ngspice decks, the adc, model and logic benches and the post scripts |
 | gaincal | Python measurement code |
 | signoff | the configurations (gaincal, and mdac_core of kind analog), the copy of the locked limits, and pending |
-| doc | datasheet, its generated results table, design review, design failures, crossings, comparator corners and plots |
+| doc | datasheet, its generated results table, design review, design failures, crossings, comparator corners, the attempts on the open rows, and plots |
 | tests | pytest tests, their cases and the planted fault patches |
