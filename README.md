@@ -140,7 +140,11 @@ Run times on this machine (eight cores):
   The project's budget is about 180 CPU minutes and 30 minutes on eight
   cores, so that a 2-core machine needs about 80 of its 120 minutes.
   signoff starts the flow bench about 11 minutes into the run, and it ends
-  10.3 minutes later.
+  10.3 minutes later. A second clean run, on 863d58a, which changes only
+  comments and documents, printed identical figures and took 26 min 24 s and
+  177 CPU minutes (10,502 s user, 111 s system). The adc, model and
+  review_force benches each took 10 to 40% longer in it, so the whole run's
+  CPU time varies by about 10% on this machine and sits close to the budget.
 - Each bench's wall time a run inside that run, with the machine full, is an
   upper bound on its CPU time, because ngspice runs on one thread: adc 16.8
   to 19.2 minutes a corner (about 5 of it the stage bench), model 1.1 to
