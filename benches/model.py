@@ -169,7 +169,7 @@ def main():
     block = block_bench(run, vdd)
     figures = stage_figures(block)
     output_noise, ota_gain, parasitic = amplifier(run)
-    noise = parameters.input_noise(output_noise, figures["gain"], temperature)
+    noise = parameters.input_noise(output_noise, figures["gain"], temperature, parasitic)
     for name, value in figures.items():
         print(f"stage_{name} = {value:.6g}")
     print(f"noise_out_uv = {output_noise * 1e6:.2f}")

@@ -51,11 +51,16 @@ def stage_from_fit(gain, step_plus, step_minus, offset, hi, lo, ota_gain, cp, no
                            caltap=caltap, offset=offset * divisor / total, hi=hi, lo=lo, tau=0.0, noise=noise)
 
 
-def input_noise(output_noise, gain, temperature):
-    """Input-referred rms noise of a stage sample: kT/C of cs and cf on both sides, and the amplify-phase noise."""
-    if output_noise < 0 or gain <= 0:
-        raise ParameterError("noise must be positive and gain above zero")
-    sampled = 2 * BOLTZMANN * (temperature + 273.15) / (CS + CF)
+def input_noise(output_noise, gain, temperature, cp):
+    """Input-referred rms noise of a stage sample: the sampled kT/C and the amplify-phase noise.
+
+    The top plates open first, so each side freezes the charge noise of cs, cf and the summing
+    node's cp together, and referred to the input the differential variance is
+    2 k T (cs + cf + cp) / (cs + cf)^2.
+    """
+    if output_noise < 0 or gain <= 0 or cp < 0:
+        raise ParameterError("noise and cp must be positive and gain above zero")
+    sampled = 2 * BOLTZMANN * (temperature + 273.15) * (CS + CF + cp) / (CS + CF) ** 2
     return float(np.sqrt(sampled + (output_noise / gain) ** 2))
 
 

@@ -55,10 +55,20 @@ def test_bad_figures_fail(change):
 
 
 def test_input_noise():
-    assert p.input_noise(0.0, 2.4, 27) == pytest.approx(185.8e-6, rel=2e-3)
-    assert p.input_noise(2.4e-3, 2.4, 27) == pytest.approx(np.hypot(185.8e-6, 1e-3), rel=2e-3)
+    assert p.input_noise(0.0, 2.4, 27, 0.0) == pytest.approx(185.8e-6, rel=2e-3)
+    assert p.input_noise(2.4e-3, 2.4, 27, 0.0) == pytest.approx(np.hypot(185.8e-6, 1e-3), rel=2e-3)
     with pytest.raises(p.ParameterError):
-        p.input_noise(-1e-6, 2.4, 27)
+        p.input_noise(-1e-6, 2.4, 27, 0.0)
+    with pytest.raises(p.ParameterError):
+        p.input_noise(0.0, 2.4, 27, -1e-15)
+
+
+def test_sampled_noise_counts_the_summing_node():
+    # cp equal to cs + cf doubles the variance: 2 kT 480 fF / (240 fF)^2 at 27 C
+    assert p.input_noise(0.0, 2.4, 27, 240e-15) == pytest.approx(262.8e-6, rel=2e-3)
+    # the measured cp of about 176 fF
+    assert p.input_noise(0.0, 2.4, 27, 176e-15) == pytest.approx(244.6e-6, rel=2e-3)
+    assert p.input_noise(0.0, 2.4, 85, 176e-15) > p.input_noise(0.0, 2.4, 27, 176e-15)
 
 
 def test_mismatch_is_seeded_and_sized_by_the_kit():
