@@ -38,6 +38,10 @@ rlogic_low logic_low 0 50
 xlogic logic_high logic_low logic_high q lo logic_low logic_low logic_low logic_low logic_low
 + smpi smpi_b scp scp_b scn scn_b dp dp_b dn dn_b dz dz_b vdd 0 stage_logic
 
+* the operating point leaves both nand latches near mid-rail, where the first edge can move an output
+* twice, so each starts in the state that its first decision gives (the ramp starts at +100 mV)
+.ic v(q)=0 v(qb)={vdd} v(lo)={vdd} v(lo_b)=0
+
 .control
 save v(clk) v(q) v(inp) v(inn) v(t75p) v(t75n)
 * a 100 ps step limit, where the tran step alone had capped it at 20 ps, took a quarter of the time and
