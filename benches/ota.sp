@@ -36,6 +36,10 @@ vcalibrate calibrate_ideal 0 0
 rcalibrate calibrate_ideal calibrate 50
 vcalibrate_b calibrate_b_ideal 0 {vdd}
 rcalibrate_b calibrate_b_ideal calibrate_b 50
+vzero zero_ideal 0 0
+rzero zero_ideal zero 50
+vzero_b zero_b_ideal 0 {vdd}
+rzero_b zero_b_ideal zero_b 50
 
 xladder vrefp vrefn vcm vcalh t75p t75n vcall vss ref_ladder
 xbias iref vcmi vbp vbpc vbnc vbnt vcm vdd vss bias
@@ -62,10 +66,11 @@ vprobe_n outn oan dc 0 ac 0
 iprobe_p 0 outp dc 0 ac 0
 iprobe_n 0 outn dc 0 ac 0
 
-* next stage: samples the residue, or in calibration samples it on cf alone
+* next stage: samples the residue, or in calibration (sign 0) and in pass samples it on cf alone, cs on
+* the ladder tap with the calibration load in, or on vcm through the dz gate
 xload outp outn loadap loadan loadap loadan vrefp vrefn vcm vcalh vcall vcmi vbp vbpc vbnc vbnt
 + amplify amplify_b amplify amplify_b amplify_b amplify normal normal_b calibrate calibrate_b
-+ low high low high low high amplify_b amplify vdd vss mdac_core
++ low high low high low high zero zero_b vdd vss mdac_core
 
 * operating point of the next stage's summing nodes while it amplifies
 rload_sump xload.sump vcmi 1g
@@ -164,11 +169,28 @@ wrdata ota_cal_ci.txt v(outp) v(outn) i(vprobe_p) i(vprobe_n)
 alter @iprobe_p[acmag] = 0
 alter @iprobe_n[acmag] = 0
 
+* amplify phase, next stage in pass: cs on vcm, and the calibration load out
+alter @vcalibrate[dc] = 0
+alter @vcalibrate_b[dc] = $supply
+alter @vzero[dc] = $supply
+alter @vzero_b[dc] = 0
+alter @vprobe_p[acmag] = 1
+alter @vprobe_n[acmag] = -1
+ac dec 40 1k 10g
+wrdata ota_pass_dv.txt v(outp) v(outn) i(vprobe_p) i(vprobe_n)
+
+alter @vprobe_p[acmag] = 0
+alter @vprobe_n[acmag] = 0
+alter @iprobe_p[acmag] = 1
+alter @iprobe_n[acmag] = -1
+ac dec 40 1k 10g
+wrdata ota_pass_di.txt v(outp) v(outn) i(vprobe_p) i(vprobe_n)
+alter @iprobe_p[acmag] = 0
+alter @iprobe_n[acmag] = 0
+
 * sampling phase: outputs shorted by the reset switch, next stage amplifying
 alter @vamplify[dc] = 0
 alter @vamplify_b[dc] = $supply
-alter @vcalibrate[dc] = 0
-alter @vcalibrate_b[dc] = $supply
 alter @vprobe_p[acmag] = 1
 alter @vprobe_n[acmag] = 1
 ac dec 40 1k 10g
