@@ -204,7 +204,7 @@ module, which `make check` does not use.
 
 | Folder | Holds |
 |---|---|
-| xschem | leaf schematics (ota, mdac_core, bias typed out by draw_core.py, stage_logic by draw_logic.py, the rest hand-written) and the xschemrc |
+| xschem | leaf schematics (ota and mdac_core typed out by draw_core.py, the rest hand-written) and the xschemrc |
 | spice | stage, flash and adc, written by hand |
 | layout | the Magic Tcl script that draws mdac_core |
 | rtl | the calibration engine and its co-simulation wrapper |
