@@ -31,6 +31,16 @@ xadc vinp vinn vrefp vrefn vcm iref ph1 ph1e ph2 ph2e
 + fe4 fh4 fl4 ce4 cs4 fe5 fh5 fl5 ce5 cs5 fe6 fh6 fl6 ce6 cs6
 + vdd 0 adc
 
+* the operating point leaves every comparator's nand latch near mid-rail, where the engine's input
+* bridges read it as toggling; start them with hi, lo and the flash bits low
+.ic v(h1)=0 v(xadc.xs1.hi_b)={vdd} v(l1)=0 v(xadc.xs1.lo_b)={vdd}
+.ic v(h2)=0 v(xadc.xs2.hi_b)={vdd} v(l2)=0 v(xadc.xs2.lo_b)={vdd}
+.ic v(h3)=0 v(xadc.xs3.hi_b)={vdd} v(l3)=0 v(xadc.xs3.lo_b)={vdd}
+.ic v(h4)=0 v(xadc.xs4.hi_b)={vdd} v(l4)=0 v(xadc.xs4.lo_b)={vdd}
+.ic v(h5)=0 v(xadc.xs5.hi_b)={vdd} v(l5)=0 v(xadc.xs5.lo_b)={vdd}
+.ic v(h6)=0 v(xadc.xs6.hi_b)={vdd} v(l6)=0 v(xadc.xs6.lo_b)={vdd}
+.ic v(f2)=0 v(xadc.xflash.high_b)={vdd} v(f1)=0 v(xadc.xflash.middle_b)={vdd} v(f0)=0 v(xadc.xflash.low_b)={vdd}
+
 * the operating point leaves the amplifying stages' summing nodes floating and
 * their outputs at a rail, so hold the summing nodes near vcmi while it is solved
 .ic v(xadc.xs1.xcore.sump)=0.89 v(xadc.xs1.xcore.sumn)=0.89 v(xadc.xs2.xcore.sump)=0.89 v(xadc.xs2.xcore.sumn)=0.89

@@ -80,13 +80,13 @@ xs4 o3p o3n o4p o4n vrefp vrefn vcm t125p t75p t75n t125n vcmi vbp vbpc vbnc vbn
 .ic v(xs1.xcore.sump)=0.89 v(xs1.xcore.sumn)=0.89 v(xs2.xcore.sump)=0.89 v(xs2.xcore.sumn)=0.89
 .ic v(xs3.xcore.sump)=0.89 v(xs3.xcore.sumn)=0.89 v(xs4.xcore.sump)=0.89 v(xs4.xcore.sumn)=0.89
 
-* klu with a 1 ns step limit ran in a third of the time of a 0.2 ns limit, and moved cm_error by
-* 0.27 mV at ss_cold and 0.02 mV at ff_hot
+* the common mode is read where the outputs have settled, so the step limit is the converter's 5 ns; at tt it
+* took 23% fewer iterations than 1 ns, and cm_error moved from 11.08 to 11.07 mV (11.10 mV at reltol 1e-4, trtol 1)
 .options klu
 
 .control
 save v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(ph1e) v(ph2e)
-tran 0.1n $&stop 0 1n
+tran 0.1n $&stop 0 5n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

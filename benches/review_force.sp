@@ -59,7 +59,9 @@ xs3 o2p o2n o3p o3n vrefp vrefn vcm t125p t75p t75n t125n vcmi vbp vbpc vbnc vbn
 .ic v(xs2.xcore.sump)=0.89 v(xs2.xcore.sumn)=0.89 v(xs3.xcore.sump)=0.89 v(xs3.xcore.sumn)=0.89
 
 * klu cut the run from 120 to 88 s at tt; its steps near edges are so short that the waveform needs
-* 12 digits, and with 7 the error at tt read 0.05% instead of 0.0006%
+* 12 digits, and with 7 the error at tt read 0.05% instead of 0.0006%. Edges and the force change are
+* breakpoints, so a 5 ns step limit resolves them too: at tt it took a third of the iterations of 0.2 ns
+* and read 0.0035% (0.0002% at reltol 1e-4, trtol 1)
 .options klu
 
 .control
@@ -68,12 +70,12 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 
-tran 0.1n $&stop 0 0.2n
+tran 0.1n $&stop 0 5n
 wrdata review_force_toggled.txt v(o2p) v(o2n) v(p1e) v(force_dh)
 
 alterparam moment={inside_sample}
 reset
-tran 0.1n $&stop 0 0.2n
+tran 0.1n $&stop 0 5n
 wrdata review_force_static.txt v(o2p) v(o2n) v(p1e) v(force_dh)
 .endc
 
