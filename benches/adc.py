@@ -25,8 +25,12 @@ STAGE_WARMUP = 6
 RANGE = 0.8
 CONVERSIONS = 32
 MAX_STEP = "5n"
-# klu gave the same time steps and waveforms within 20 uV in about 40% less time; it breaks .noise, which these decks do not run
-SOLVER = ".options klu"
+# klu gave the same time steps and waveforms within 20 uV in about 40% less time; it breaks .noise, which these decks do not run.
+# Damped trapezoidal steps (xmu 0.3) with trtol 20 took 30% fewer iterations on the model's block bench, and its gain, steps,
+# offset and thresholds came nearer a run at reltol 1e-4 and trtol 1 than with the defaults (steps within 50 uV against
+# 1 mV). Any XSPICE instance makes ngspice take trtol from xtrtol, 1 unless set, which doubled the converter's time
+# points; at 20 the converter's codes at tt were unchanged
+SOLVER = ".options klu xmu=0.3 trtol=20 xtrtol=20"
 LATENCY = 5
 SINE_FREQUENCY = 656.25e3
 SINE_AMPLITUDE = 10 ** (-1 / 20) * VREF
@@ -324,7 +328,10 @@ def main():
     np.savetxt(run / "model_codes.txt", predicted, fmt="%d")
     model_fit = sinefit.rms_error_lsb(predicted, SINE_FREQUENCY, 1 / PERIOD)
     print(f"model_fit_rms_lsb = {model_fit:.4f}")
-    print(f"model_code_differences = {int(np.sum(predicted != codes))}")
+    difference = predicted.astype(int) - codes.astype(int)
+    print(f"model_code_differences = {int(np.sum(difference != 0))}")
+    print(f"model_code_rms_lsb = {np.sqrt(np.mean(difference ** 2)):.4f}")
+    print(f"model_code_max_lsb = {int(np.max(np.abs(difference)))}")
     print(f"model_agree_lsb = {abs(model_fit - fit):.4f}", flush=True)
 
 
