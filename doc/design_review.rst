@@ -267,7 +267,8 @@ Review of the calibration engine and model
 The sequencer, the real-number model, the model bench and the logic bench
 were read by one reviewer who had no part in them, given the specification,
 the plan and the project. The reviewer ran the model and the engine in
-Icarus and small numpy checks, and no ngspice.
+Icarus and small numpy checks, and no ngspice. Its findings are numbered
+apart from the others.
 
 .. list-table::
    :header-rows: 1
@@ -278,7 +279,7 @@ Icarus and small numpy checks, and no ngspice.
      - Severity
      - Fix
      - Covered by
-   * - 21
+   * - C1
      - In a mismatch sample the block bench's stage already carries the
        sample's transistor draw, and the model copied its offset to all six
        stages before adding its own draws. The model's offsets then had a
@@ -290,7 +291,7 @@ Icarus and small numpy checks, and no ngspice.
        to 6 draw their offsets about zero. The ramp overdrives both ends by
        10%, and the bench prints the hits of both end codes.
      - tests/test_parameters.py, and row model_dnl over 20 samples.
-   * - 22
+   * - C2
      - valid stayed high during calibration and for the four conversions
        after cal_done, with codes made in pass or calibration mode (164 and
        165 at zero input).
@@ -298,7 +299,7 @@ Icarus and small numpy checks, and no ngspice.
      - valid falls when a calibration starts, stays low while cal_busy is
        high, and rises on the fifth clk edge after cal_done.
      - Logic bench, and tests/test_rtl.py.
-   * - 23
+   * - C3
      - A cal_start on a load's last edge was dropped while cal_done stayed
        high. A coef_load held over the end of a calibration resumed the
        shift and overwrote the new registers. A cal_start held high
@@ -308,7 +309,7 @@ Icarus and small numpy checks, and no ngspice.
        edge clears cal_done, and a load refused during a calibration stays
        refused until coef_load has been seen low.
      - Logic bench (handshake run), and tests/test_rtl.py.
-   * - 24
+   * - C4
      - The model drew each capacitor unit with the sigma of the kit's
        process variation term, about six times the kit's matching figure
        (sw_mm_cmim of the kit's device models, 0.47% um).
