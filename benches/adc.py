@@ -26,11 +26,15 @@ RANGE = 0.8
 CONVERSIONS = 32
 MAX_STEP = "5n"
 # klu gave the same time steps and waveforms within 20 uV in about 40% less time; it breaks .noise, which these decks do not run.
-# Damped trapezoidal steps (xmu 0.3) with trtol 20 took 30% fewer iterations on the model's block bench, and its gain, steps,
-# offset and thresholds came nearer a run at reltol 1e-4 and trtol 1 than with the defaults (steps within 50 uV against
-# 1 mV). Any XSPICE instance makes ngspice take trtol from xtrtol, 1 unless set, which doubled the converter's time
-# points; at 20 the converter's codes at tt were unchanged
-SOLVER = ".options klu xmu=0.3 trtol=20 xtrtol=20"
+# Damped trapezoidal steps (xmu 0.3) take out the ringing of plain ones: on the model's block bench at tt the gain, DAC
+# steps and thresholds came within 0.02%, 22 uV and 0 of a run at reltol 1e-4 and trtol 1, against 0.35%, 1 mV and 0.2 mV
+SOLVER = ".options klu xmu=0.3"
+# the stage bench forces every decision, so no comparator has to resolve a small overdrive, and trtol 20 took 30% fewer
+# iterations; on the block bench at ss_cold, whose ramp does need them, it turned two decisions at 10 mV overdrive
+STAGE_SOLVER = ".options klu xmu=0.3 trtol=20"
+# any XSPICE instance makes ngspice take trtol from xtrtol, 1 unless set, which doubled the converter's time points;
+# 7 is the trtol of every other deck
+CONVERTER_SOLVER = ".options klu xmu=0.3 xtrtol=7"
 LATENCY = 5
 SINE_FREQUENCY = 656.25e3
 SINE_AMPLITUDE = 10 ** (-1 / 20) * VREF
@@ -128,7 +132,7 @@ def stage_bench(run, vdd):
     nodes += [f"xadc.xs{k}.xcore.sum{side}" for k in range(1, STAGES + 1) for side in "pn"]
     body += [
         f".save {' '.join(f'v({node})' for node in nodes)}",
-        SOLVER,
+        STAGE_SOLVER,
         f".tran {MAX_STEP} {stop:.4e}",
         ".control",
         "set wr_singlescale",
@@ -261,7 +265,7 @@ def convert(run, registers, vdd):
     probes = ["v(clk)", "v(valid)"] + [f"v(code{bit})" for bit in range(8)] + ["i(vsupply)"]
     body += [
         f".save {' '.join(probes)}",
-        SOLVER,
+        CONVERTER_SOLVER,
         f".tran {MAX_STEP} {stop:.4e}",
         ".control",
         "set wr_singlescale",
