@@ -1,4 +1,4 @@
-# sizes, as in xschem/draw_core.py: total W, L and fingers of one unit
+# sizes, as in the ota and mdac_core schematics: total W, L and fingers of one unit
 set units 4
 set input {8 0.4 4}
 set ncasc {18 2.6 2}
