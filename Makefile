@@ -109,3 +109,20 @@ ota-swing: netlist
 		echo "== $$corner"; grep -E '^(vcmi_v|summing|peak_db|high_side_db|low_side_db|swing_gain_db|swing_gain_02_db)' build/ota_swing/$$corner.log; \
 		test $$(grep -c '^swing_gain_db = [0-9]' build/ota_swing/$$corner.log) -eq 2 || exit 1; \
 	done
+
+# outside CI: pictures of the sheets in doc/img, drawn by xschem and converted with rsvg-convert
+# (librsvg2-bin) and pngquant; xschem leaves free text out of the plotted area, so every sheet
+# that is plotted needs a frame around its text
+SHEETS ?= $(patsubst xschem/%.sch,%,$(SCHEMATICS))
+SHEET_WIDTH ?= 1600
+SHEET_WIDTH_mdac_core := 3000
+
+.PHONY: sheets
+sheets: $(patsubst %,doc/img/sheet_%.png,$(SHEETS))
+
+doc/img/sheet_%.png: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+	@mkdir -p build/sheets doc/img $(HOME)/.xschem
+	xschem -x -q --rcfile xschem/xschemrc --tcl 'set undo_type memory; set dark_colorscheme 0' \
+		--svg --plotfile build/sheets/$*.svg $<
+	rsvg-convert -w $(or $(SHEET_WIDTH_$*),$(SHEET_WIDTH)) -o build/sheets/$*.png build/sheets/$*.svg
+	pngquant --force --output $@ 16 -- build/sheets/$*.png
