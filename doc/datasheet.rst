@@ -395,6 +395,24 @@ wall time on two threads in that run.
 
 The plots are written by doc/plots.py from the run folders of that run.
 
+Schematics of the core
+----------------------
+
+The OTA and mdac_core are drawn by hand in xschem. Each symbol of the OTA
+stands for the four units of one device, which the layout interdigitates, and
+the two halves are mirrored about the sheet's axis. In mdac_core the p half
+sits above the OTA and the n half below it, with the inputs on the left, the
+switches and capacitors in the middle and the outputs on the right. The
+pictures are written from the schematics by ``make sheets``.
+
+.. figure:: img/sheet_ota.png
+
+   The OTA (xschem/ota.sch).
+
+.. figure:: img/sheet_mdac_core.png
+
+   mdac_core (xschem/mdac_core.sch).
+
 Layout of mdac_core
 -------------------
 

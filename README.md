@@ -192,19 +192,22 @@ longer sweeps that CI leaves out and that write their pages in doc/:
     make crossings       # every short bench at five crossings of the ranges
     make comp-corners    # the comparator's 30 mismatch samples at each corner
     make ota-swing       # the OTA's gain at a full-scale swing, schematic, tt and ss_hot
+    make sheets          # pictures of the leaf sheets in doc/img (SHEETS="ota mdac_core" for some)
 
 doc/plots.py writes the datasheet's plots from a run folder, doc/results.py
 its table of every row from the run's values.csv files,
 doc/calibration_attempts.py the figures of doc/calibration_attempts.rst from
 the numpy twin, and doc/layout_plot.py the picture of the layout from the
 GDS. doc/plots.py needs matplotlib and doc/layout_plot.py KLayout's Python
-module, which `make check` does not use.
+module, which `make check` does not use. `make sheets` converts xschem's SVG
+with rsvg-convert (Debian package librsvg2-bin) and pngquant, which CI does
+not need either.
 
 ## Layout of the project
 
 | Folder | Holds |
 |---|---|
-| xschem | leaf schematics (ota, mdac_core, bias typed out by draw_core.py, stage_logic by draw_logic.py, the rest hand-written) and the xschemrc |
+| xschem | leaf schematics (bias typed out by draw_core.py, stage_logic by draw_logic.py, the rest drawn by hand) and the xschemrc |
 | spice | stage, flash and adc, written by hand |
 | layout | the Magic Tcl script that draws mdac_core |
 | rtl | the calibration engine and its co-simulation wrapper |
@@ -213,5 +216,5 @@ module, which `make check` does not use.
 | benches | ngspice decks, the adc, model and logic benches and the post scripts |
 | gaincal | Python measurement code |
 | signoff | the configurations (gaincal, and mdac_core of kind analog), the copy of the locked limits, and pending |
-| doc | datasheet, its generated results table, design review, design failures, crossings, comparator corners, the attempts on the open rows, and plots |
+| doc | datasheet, its generated results table, design review, design failures, crossings, comparator corners, the attempts on the open rows, plots, and pictures of the sheets |
 | tests | pytest tests, their cases and the planted fault patches |
