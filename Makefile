@@ -72,10 +72,13 @@ review-force: all
 
 SIM_JOBS ?= 3
 
-# outside CI: the comparator's mismatch run at every corner, written to doc/comp_corners.rst
+# outside CI: the comparator's mismatch run at the locked corners and the crossings, written to doc/comp_corners.rst
+COMP_CORNERS = tt,ss_cold,ss_hot,ff_hot,$(shell sed -n 's/^name = "\(.*\)"/\1/p' benches/crossings.toml | paste -sd, -)
+
 comp-corners: all
-	signoff sim signoff/gaincal.toml comp --corner tt,ss_cold,ss_hot,ff_hot -j $(SIM_JOBS) --out build/comp-corners
-	python3 benches/comp_corners.py build/comp-corners doc/comp_corners.rst
+	{ echo 'include = "signoff/gaincal.toml"'; cat benches/crossings.toml; } > signoff/scratch-crossings.toml
+	signoff sim signoff/scratch-crossings.toml comp --corner $(COMP_CORNERS) -j $(SIM_JOBS) --out build/comp-corners
+	python3 benches/comp_corners.py build/comp-corners doc/comp_corners.rst $(COMP_CORNERS)
 
 # outside CI: each block's shortest bench at the crossings of the specification's ranges, on a
 # scratch configuration that adds the crossing corners to the project's own

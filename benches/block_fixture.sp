@@ -30,11 +30,19 @@ xladder vrefp vrefn vcm t125p t75p t75n t125n 0 ref_ladder
 xs1 vinp vinn o1p o1n vrefp vrefn vcm t125p t75p t75n t125n vcmi vbp vbpc vbnc vbnt
 + p1 p1_b p1e p1e_b p2 p2_b fe1 fh1 fl1 ce1 cs1 h1 l1 vdd 0 stage
 
-* stage 2 converts freely and carries the 240 fF a side that its own next stage would be
-rfree free 0 100
-xs2 o1p o1n o2p o2n vrefp vrefn vcm t125p t75p t75n t125n vcmi vbp vbpc vbnc vbnt
-+ p2 p2_b p2e p2e_b p1 p1_b free free free free free h2 l2 vdd 0 stage
+* stage 2: its core and comparators, which load stage 1 while they sample, amplifying with d = 0 and
+* carrying the 240 fF a side that its own next stage would be. Its switches take their phases straight
+* from the clock driver, as the ota and settle benches' next stage does, because its logic loads nothing
+* of stage 1's and only adds time steps
+vhigh high_board 0 {vdd}
+rhigh high_board high 50
+rlow low 0 50
+xs2 o1p o1n o2p o2n o2p o2n vrefp vrefn vcm t125p t125n vcmi vbp vbpc vbnc vbnt
++ p2 p2_b p2e p2e_b p1 p1_b p2 p2_b low high low high low high low high p1 p1_b vdd 0 mdac_core
+xhi2 o1p o1n t75p t75n p2e_b h2 h2_b vdd 0 comparator
+xlo2 o1p o1n t75n t75p p2e_b l2 l2_b vdd 0 comparator
+xwire2 o2p o2n 0 interstage_wire
 xloadp o2p vcm sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5 MF=1 m=1
 xloadn o2n vcm sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5 MF=1 m=1
 
-.ic v(xs1.xcore.sump)=0.89 v(xs1.xcore.sumn)=0.89 v(xs2.xcore.sump)=0.89 v(xs2.xcore.sumn)=0.89
+.ic v(xs1.xcore.sump)=0.89 v(xs1.xcore.sumn)=0.89 v(xs2.sump)=0.89 v(xs2.sumn)=0.89

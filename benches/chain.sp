@@ -72,13 +72,17 @@ xs2 o1p o1n o2p o2n vrefp vrefn vcm t125p t75p t75n t125n vcmi vbp vbpc vbnc vbn
 xs3 o2p o2n o3p o3n vrefp vrefn vcm t125p t75p t75n t125n vcmi vbp vbpc vbnc vbnt
 + p1 p1_b p1e p1e_b p2 p2_b high dh3 dl3 low low h3 l3 vdd 0 stage
 
-* stage 4 converts normally as the load
-xs4 o3p o3n o4p o4n vrefp vrefn vcm t125p t75p t75n t125n vcmi vbp vbpc vbnc vbnt
-+ p2 p2_b p2e p2e_b p1 p1_b low low low low low h4 l4 vdd 0 stage
+* stage 4 as the load: its core and comparators, amplifying with d = 0, with the phases straight from
+* the clock driver, because its logic loads nothing of stage 3's
+xs4 o3p o3n o4p o4n o4p o4n vrefp vrefn vcm t125p t125n vcmi vbp vbpc vbnc vbnt
++ p2 p2_b p2e p2e_b p1 p1_b p2 p2_b low high low high low high low high p1 p1_b vdd 0 mdac_core
+xhi4 o3p o3n t75p t75n p2e_b h4 h4_b vdd 0 comparator
+xlo4 o3p o3n t75n t75p p2e_b l4 l4_b vdd 0 comparator
+xwire4 o4p o4n 0 interstage_wire
 
 * the operating point leaves the summing nodes floating, so hold them near vcmi while it is solved
 .ic v(xs1.xcore.sump)=0.89 v(xs1.xcore.sumn)=0.89 v(xs2.xcore.sump)=0.89 v(xs2.xcore.sumn)=0.89
-.ic v(xs3.xcore.sump)=0.89 v(xs3.xcore.sumn)=0.89 v(xs4.xcore.sump)=0.89 v(xs4.xcore.sumn)=0.89
+.ic v(xs3.xcore.sump)=0.89 v(xs3.xcore.sumn)=0.89 v(xs4.sump)=0.89 v(xs4.sumn)=0.89
 
 * the common mode is read where the outputs have settled, so the step limit is the converter's 5 ns; at tt it
 * took 23% fewer iterations than 1 ns, and cm_error moved from 11.08 to 11.07 mV (11.10 mV at reltol 1e-4, trtol 1)

@@ -7,12 +7,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from gaincal import offset
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 SAMPLES = 30
 WINDOW = (-67.0, 58.0)
 
 run = Path(sys.argv[1])
 target = Path(sys.argv[2])
+CORNERS = sys.argv[3].split(",")
 
 rows = []
 for corner in CORNERS:
@@ -28,7 +28,9 @@ lines = [
     "",
     "The stage comparator's offset was simulated on the schematic with the comp",
     f"testbench at each corner, {SAMPLES} fixed-seed mismatch samples a corner, by",
-    "``make comp-corners``, which also wrote this page. The offset is the shift of",
+    "``make comp-corners``, which also wrote this page. The corners are the four",
+    "locked ones and the crossings of ``make crossings`` (benches/crossings.toml),",
+    "the mixed-process ones among them. The offset is the shift of",
     "the +150 mV threshold. A stage tolerates a threshold shift of -67 mV to",
     "+58 mV, and the lower comparator, drawn as the mirror image, tolerates",
     "-58 mV to +67 mV. The margin is the distance of the worst sample inside",

@@ -51,12 +51,16 @@ xladder vrefp vrefn vcm t125p t75p t75n t125n 0 ref_ladder
 xs2 inp inn o2p o2n vrefp vrefn vcm t125p t75p t75n t125n vcmi vbp vbpc vbnc vbnt
 + p2 p2_b p2e p2e_b p1 p1_b high force_dh high low low h2 l2 vdd 0 stage
 
-* stage 3 converts normally as the load
-xs3 o2p o2n o3p o3n vrefp vrefn vcm t125p t75p t75n t125n vcmi vbp vbpc vbnc vbnt
-+ p1 p1_b p1e p1e_b p2 p2_b low low low low low h3 l3 vdd 0 stage
+* stage 3 as the load: its core and comparators, amplifying with d = 0, with the phases straight from
+* the clock driver, because its logic loads nothing of stage 2's
+xs3 o2p o2n o3p o3n o3p o3n vrefp vrefn vcm t125p t125n vcmi vbp vbpc vbnc vbnt
++ p1 p1_b p1e p1e_b p2 p2_b p1 p1_b low high low high low high low high p2 p2_b vdd 0 mdac_core
+xhi3 o2p o2n t75p t75n p1e_b h3 h3_b vdd 0 comparator
+xlo3 o2p o2n t75n t75p p1e_b l3 l3_b vdd 0 comparator
+xwire3 o3p o3n 0 interstage_wire
 
 * the operating point leaves the summing nodes floating, so hold them near vcmi while it is solved
-.ic v(xs2.xcore.sump)=0.89 v(xs2.xcore.sumn)=0.89 v(xs3.xcore.sump)=0.89 v(xs3.xcore.sumn)=0.89
+.ic v(xs2.xcore.sump)=0.89 v(xs2.xcore.sumn)=0.89 v(xs3.sump)=0.89 v(xs3.sumn)=0.89
 
 * klu cut the run from 120 to 88 s at tt; its steps near edges are so short that the waveform needs
 * 12 digits, and with 7 the error at tt read 0.05% instead of 0.0006%. Edges and the force change are
