@@ -20,6 +20,8 @@ JUNCTIONS = (
     "as=\"'int((nf+2)/2) * W/nf * 0.29'\" ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\" "
     "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\" sa=0 sb=0 sd=0"
 )
+# the extracted core carries no nrd or nrs, so its devices take the kit's default of 0.14 / w
+EXTRACTED_JUNCTIONS = JUNCTIONS.replace("0.29 / W", "0.14 / W")
 
 # unit devices: the ota draws every device as UNITS copies, the bias replicas as one
 UNITS = 4
@@ -52,12 +54,12 @@ class Sheet:
     def text(self, x, y, words, size=0.2):
         self.lines.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")
 
-    def mos(self, model, x, y, d, g, s, b, W, L, nf=1, note=None):
+    def mos(self, model, x, y, d, g, s, b, W, L, nf=1, mult=1, junctions=JUNCTIONS, note=None):
         kind = "pmos" if model.startswith("pfet") else "nmos"
         name = self.name("M")
         self.lines.append(
-            f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name} W={W} L={L} nf={nf} mult=1 "
-            f"{JUNCTIONS} model={model} spiceprefix=X}}"
+            f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name} W={W} L={L} nf={nf} mult={mult} "
+            f"{junctions} model={model} spiceprefix=X}}"
         )
         for pin, net in zip("dgsb", (d, g, s, b)):
             dx, dy = MOS_PINS[kind][pin]
@@ -247,9 +249,17 @@ BIAS_PINS = [("iref", "in"), ("vcmi", "out"), ("vbp", "out"), ("vbpc", "out"), (
              ("vdd", "inout"), ("vss", "inout")]
 
 
+def replica(size):
+    """One ota unit as the drawn core extracts: single fingers of W/nf in parallel, kit default nrd and nrs."""
+    return dict(W=f"{size['W'] / size['nf']:g}", L=size["L"], nf=1, mult=size["nf"], junctions=EXTRACTED_JUNCTIONS)
+
+
 def draw_bias():
     sheet = Sheet()
     sheet.ports(-600, -400, BIAS_PINS)
+    sheet.text(-600, -520, "every ota unit replica is netlisted as the extracted core: one finger of w/nf, "
+               "mult = fingers, kit default nrd and nrs. the kit scales a corner's vth shift by the instance "
+               "width, so a multi-finger replica missed the core's current by up to 6% at sf and fs", 0.2)
     sink = dict(W=2, L=2, nf=1)
 
     sheet.text(-200, -460, "reference mirror", 0.25)
@@ -261,37 +271,37 @@ def draw_bias():
     sheet.text(0, -460, "low-voltage cascode for the pfet stack", 0.25)
     sheet.mos("pfet_01v8_lvt", 0, -300, "vbpc", "vbpc", "vdd", "vdd", W=6, L=2, nf=1,
               note="weak diode, w 6 for the wider cascode, vsd of the load near 0.33 v at ss_hot")
-    sheet.mos("pfet_01v8_lvt", 200, -300, "pa", "vbp", "vdd", "vdd", **SIZES["load"], note="one ota unit")
-    sheet.mos("pfet_01v8_lvt", 200, -180, "vbp", "vbpc", "pa", "vdd", **SIZES["pcasc"], note="ota cascode unit")
+    sheet.mos("pfet_01v8_lvt", 200, -300, "pa", "vbp", "vdd", "vdd", **replica(SIZES["load"]), note="one ota unit")
+    sheet.mos("pfet_01v8_lvt", 200, -180, "vbp", "vbpc", "pa", "vdd", **replica(SIZES["pcasc"]), note="ota cascode unit")
 
     sheet.text(500, -460, "vcmi: replica of one half of the ota, tail node raised for the tail cascode", 0.25)
-    sheet.mos("pfet_01v8_lvt", 500, -300, "pb", "vbp", "vdd", "vdd", **SIZES["load"], note="ota load unit")
-    sheet.mos("pfet_01v8_lvt", 500, -180, "vcmi", "vbpc", "pb", "vdd", **SIZES["pcasc"], note="ota cascode unit")
-    sheet.mos("nfet_01v8_lvt", 500, -60, "vcmi", "vbnc", "nb", "vss", **SIZES["ncasc"], note="ota cascode unit")
-    sheet.mos("nfet_01v8_lvt", 500, 60, "nb", "vcmi", "tb", "vss", **SIZES["input"],
+    sheet.mos("pfet_01v8_lvt", 500, -300, "pb", "vbp", "vdd", "vdd", **replica(SIZES["load"]), note="ota load unit")
+    sheet.mos("pfet_01v8_lvt", 500, -180, "vcmi", "vbpc", "pb", "vdd", **replica(SIZES["pcasc"]), note="ota cascode unit")
+    sheet.mos("nfet_01v8_lvt", 500, -60, "vcmi", "vbnc", "nb", "vss", **replica(SIZES["ncasc"]), note="ota cascode unit")
+    sheet.mos("nfet_01v8_lvt", 500, 60, "nb", "vcmi", "tb", "vss", **replica(SIZES["input"]),
               note="input unit, gate on the cascode drain")
     sheet.resistor(520, 200, "tb", "rb", "vss", **HEADROOM,
                    note="the drop at one unit current is the vds of the ota tail cascode, "
                    "l 7 leaves it 0.09 v above vdsat at ss_hot and gives the rest to the nfet cascode; "
                    "at l 6 the chain's common mode missed at ff, -20 c, 1.98 v")
-    sheet.mos("nfet_01v8_lvt", 500, 320, "rb", "vcm", "vss", "vss", **SIZES["tail"], note="ota triode unit at vcm")
+    sheet.mos("nfet_01v8_lvt", 500, 320, "rb", "vcm", "vss", "vss", **replica(SIZES["tail"]), note="ota triode unit at vcm")
 
     sheet.text(800, -460, "vbnc: weak diode over the raised tail replica", 0.25)
-    sheet.mos("pfet_01v8_lvt", 800, -300, "pc", "vbp", "vdd", "vdd", **SIZES["load"], note="ota load unit")
-    sheet.mos("pfet_01v8_lvt", 800, -180, "vbnc", "vbpc", "pc", "vdd", **SIZES["pcasc"], note="ota cascode unit")
+    sheet.mos("pfet_01v8_lvt", 800, -300, "pc", "vbp", "vdd", "vdd", **replica(SIZES["load"]), note="ota load unit")
+    sheet.mos("pfet_01v8_lvt", 800, -180, "vbnc", "vbpc", "pc", "vdd", **replica(SIZES["pcasc"]), note="ota cascode unit")
     sheet.mos("nfet_01v8_lvt", 800, -60, "vbnc", "vbnc", "tc", "vss", W=2, L=1, nf=1,
               note="weak diode, input vds near 0.2 v")
     sheet.resistor(820, 200, "tc", "rc", "vss", **HEADROOM, note="same drop as the vcmi replica")
-    sheet.mos("nfet_01v8_lvt", 800, 320, "rc", "vcm", "vss", "vss", **SIZES["tail"], note="ota triode unit at vcm")
+    sheet.mos("nfet_01v8_lvt", 800, 320, "rc", "vcm", "vss", "vss", **replica(SIZES["tail"]), note="ota triode unit at vcm")
 
     sheet.text(1100, -460, "vbnt: low-voltage replica of the tail cascode over one triode unit", 0.25)
-    sheet.mos("pfet_01v8_lvt", 1100, -300, "pd", "vbp", "vdd", "vdd", **SIZES["load"], note="ota load unit")
-    sheet.mos("pfet_01v8_lvt", 1100, -180, "vbnt", "vbpc", "pd", "vdd", **SIZES["pcasc"], note="ota cascode unit")
-    sheet.mos("nfet_01v8_lvt", 1100, 60, "vbnt", "vcmi", "td", "vss", **SIZES["input"],
+    sheet.mos("pfet_01v8_lvt", 1100, -300, "pd", "vbp", "vdd", "vdd", **replica(SIZES["load"]), note="ota load unit")
+    sheet.mos("pfet_01v8_lvt", 1100, -180, "vbnt", "vbpc", "pd", "vdd", **replica(SIZES["pcasc"]), note="ota cascode unit")
+    sheet.mos("nfet_01v8_lvt", 1100, 60, "vbnt", "vcmi", "td", "vss", **replica(SIZES["input"]),
               note="input unit at vcmi puts the cascode drain on the ota tail voltage")
-    sheet.mos("nfet_01v8_lvt", 1100, 180, "td", "vbnt", "cd", "vss", **SIZES["tailcasc"],
+    sheet.mos("nfet_01v8_lvt", 1100, 180, "td", "vbnt", "cd", "vss", **replica(SIZES["tailcasc"]),
               note="one ota tail cascode unit, gate on the branch output")
-    sheet.mos("nfet_01v8_lvt", 1100, 300, "cd", "vcm", "vss", "vss", **SIZES["tail"],
+    sheet.mos("nfet_01v8_lvt", 1100, 300, "cd", "vcm", "vss", "vss", **replica(SIZES["tail"]),
               note="triode unit at vcm, so the ota outputs settle at vcm")
 
     sheet.text(1400, -460, "decoupling", 0.25)
