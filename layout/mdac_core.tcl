@@ -11,7 +11,7 @@ set switch_n {6 0.15 2}
 set switch_p {12 0.35 2}
 set reference_n {4 0.15 1}
 set reference_p {8 0.35 1}
-set top_n {16 0.15 4}
+set top_n {4 0.15 1}
 set top_p {32 0.35 8}
 set flip_n {3 0.15 1}
 set flip_p {6 0.35 1}

@@ -33,7 +33,7 @@ SIZES = {
     "tail": dict(W=3, L=0.5, nf=1),
     "tailcasc": dict(W=20, L=0.5, nf=4),
 }
-HEADROOM = dict(L=7)
+HEADROOM = dict(L=8)
 MIM_UNIT = dict(W=3, L=3)
 
 
@@ -179,7 +179,7 @@ MDAC_PORTS = [
 MDAC_PINS = [(p, "out" if p in ("oap", "oan") else "inout" if p in ("vdd", "vss") else "in") for p in MDAC_PORTS]
 SWITCH = dict(n=dict(W=6, L=0.15, nf=2), p=dict(W=12, L=0.35, nf=2))
 REFERENCE = dict(n=dict(W=4, L=0.15), p=dict(W=8, L=0.35))
-TOP_PLATE = dict(n=dict(W=16, L=0.15, nf=4), p=dict(W=32, L=0.35, nf=8))
+TOP_PLATE = dict(n=dict(W=4, L=0.15, nf=1), p=dict(W=32, L=0.35, nf=8))
 
 
 def transmission_gate(sheet, x, y, a, b, on, off, sizes=SWITCH, note=None, p_note=None):
@@ -214,7 +214,8 @@ def draw_mdac_core():
         transmission_gate(sheet, 300, y, side["vin"], cs_bottom, "smpi", "smpi_b",
                           note="input to cs, keeps the load zero of the previous stage above 500 mhz")
         transmission_gate(sheet, 600, y, summing, "vcmi", "top", "top_b", sizes=TOP_PLATE,
-                          note="top plate, opens first, cmos for vcmi 0.95 v at ss_cold, p twice n cancels charge")
+                          note="top plate, opens first, cmos for vcmi 0.95 v at ss_cold. n w 4 leaves the pfet's charge ahead, "
+                          "so the summing nodes never open below vcmi, where the tail cascode runs out of headroom")
         transmission_gate(sheet, 800, y, cf_bottom, side["out"], "amp", "amp_b",
                           sizes=dict(n=dict(W=3, L=0.15), p=dict(W=6, L=0.35)), note="flip around, ron x cf under 50 ps")
 
@@ -281,9 +282,9 @@ def draw_bias():
     sheet.mos("nfet_01v8_lvt", 500, 60, "nb", "vcmi", "tb", "vss", **replica(SIZES["input"]),
               note="input unit, gate on the cascode drain")
     sheet.resistor(520, 200, "tb", "rb", "vss", **HEADROOM,
-                   note="the drop at one unit current is the vds of the ota tail cascode, "
-                   "l 7 leaves it 0.09 v above vdsat at ss_hot and gives the rest to the nfet cascode; "
-                   "at l 6 the chain's common mode missed at ff, -20 c, 1.98 v")
+                   note="the drop at one unit current is the vds of the ota tail cascode. l 8 keeps it in "
+                   "saturation with the summing nodes 65 mv low (input common mode 0.92 v) at sf with low "
+                   "resistors, and gives the rest to the nfet cascode")
     sheet.mos("nfet_01v8_lvt", 500, 320, "rb", "vcm", "vss", "vss", **replica(SIZES["tail"]), note="ota triode unit at vcm")
 
     sheet.text(800, -460, "vbnc: weak diode over the raised tail replica", 0.25)
