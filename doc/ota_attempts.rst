@@ -60,6 +60,12 @@ against 0.177 V, while the tail cascode kept 0.225 V against 0.090 V.
      - Attempt 4 drawn, then the headroom resistor at L 7
      - 47.0 / 43.5 dB (54.7 / 51.8 dB at tt); cm_error at most 18.8 mV over
        the crossings and 12.5 mV at ss_cold
+     - Replaced by 7
+   * - 7
+     - Bias replicas matched to the extracted core, top-plate nfet W 4 and
+       the headroom resistor at L 8
+     - 45.1 / 41.0 dB (54.3 / 51.3 dB at tt); cm_error at most 16.8 mV over
+       the locked, crossing and mixed-process corners
      - Kept
 
 Attempt 4 was drawn with the load as W 30 in three fingers and the cascode
@@ -76,6 +82,13 @@ more swing gain only with the chain's common-mode error over its bound,
 because the tail cascode then sits near Vdsat and the triode devices' Vds
 follows the summing nodes again. A higher gain at full swing needs a
 different stack (a second stage or gain boosting).
+
+Attempt 7 came from the mixed-process corners sf and fs. Once the bias
+replicas matched the extracted core, the chain's common-mode error at sf
+with low passives reached 39.7 mV at L 7, because the summing nodes there
+open below vcmi and the tail cascode runs out of headroom. The resistor at
+L 8 costs 1.9 dB of swing gain at ss_hot (page Design failures, Common mode
+at the mixed-process corners).
 
 Loop crossover
 --------------
