@@ -14,6 +14,10 @@ the raised tail replica} 1360 -130 0 0 0.3 0.3 {}
 T {vbnt: low-voltage replica of the
 tail cascode over one triode unit} 1760 -130 0 0 0.3 0.3 {}
 T {decoupling} 2160 -110 0 0 0.3 0.3 {}
+T {every ota unit replica is one finger of W/nf with mult = fingers
+and the kit's default nrd and nrs, as the extracted core draws it:
+the kit scales a corner's Vth shift by the instance width, so a
+multi-finger replica missed the core's current by up to 6% at sf and fs} 960 -260 0 0 0.2 0.2 {}
 T {decoupling, each about 0.8 pF} 140 1040 0 0 0.3 0.3 {}
 C {devices/ipin.sym} 100 600 0 0 {name=p1 lab=iref}
 C {devices/opin.sym} 870 490 0 1 {name=p2 lab=vcmi}
@@ -62,8 +66,8 @@ N 360 120 360 190 {lab=vbpc}
 N 360 190 400 190 {lab=vbpc}
 N 400 190 2360 190 {lab=vbpc}
 N 400 700 460 700 {lab=vbpc}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 580 120 0 0 {name=M6 W=30 L=1 nf=3 mult=1 body=vdd ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 580 260 0 0 {name=M7 W=20 L=0.35 nf=2 mult=1 body=vdd ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 580 120 0 0 {name=M6 W=10 L=1 nf=1 mult=3 body=vdd ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 580 260 0 0 {name=M7 W=10 L=0.35 nf=1 mult=2 body=vdd ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {one ota unit} 690 110 0 0 0.2 0.2 {}
 T {ota cascode unit} 690 250 0 0 0.2 0.2 {}
 N 600 0 600 90 {lab=vdd}
@@ -75,12 +79,12 @@ N 520 40 2160 40 {lab=vbp}
 N 520 40 520 330 {lab=vbp}
 N 520 330 600 330 {lab=vbp}
 N 600 700 660 700 {lab=vbp}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 980 120 0 0 {name=M8 W=30 L=1 nf=3 mult=1 body=vdd ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 980 260 0 0 {name=M9 W=20 L=0.35 nf=2 mult=1 body=vdd ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 980 420 0 0 {name=M10 W=18 L=2.6 nf=2 mult=1 body=vss ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 980 560 0 0 {name=M11 W=8 L=0.4 nf=4 mult=1 body=vss ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1000 700 0 0 {name=R1 L=7 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 980 840 0 0 {name=M12 W=3 L=0.5 nf=1 mult=1 body=vss ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 980 120 0 0 {name=M8 W=10 L=1 nf=1 mult=3 body=vdd ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 980 260 0 0 {name=M9 W=10 L=0.35 nf=1 mult=2 body=vdd ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 980 420 0 0 {name=M10 W=9 L=2.6 nf=1 mult=2 body=vss ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 980 560 0 0 {name=M11 W=2 L=0.4 nf=1 mult=4 body=vss ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 700 0 0 {name=R1 L=8 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 980 840 0 0 {name=M12 W=3 L=0.5 nf=1 mult=1 body=vss ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 980 700 0 0 {name=l1 lab=vss}
 T {ota load unit} 1090 110 0 0 0.2 0.2 {}
 T {ota cascode unit} 1090 250 0 0 0.2 0.2 {}
@@ -88,11 +92,11 @@ T {ota cascode unit} 1090 410 0 0 0.2 0.2 {}
 T {input unit, gate on
 the cascode drain} 1090 540 0 0 0.2 0.2 {}
 T {the drop at one unit current is the Vds
-of the ota tail cascode. L 7 leaves it
-0.09 V above Vdsat at ss_hot and gives
-the rest to the nfet cascode. At L 6 the
-chain's common mode missed at ff, -20 C,
-1.98 V.} 1120 610 0 0 0.2 0.2 {}
+of the ota tail cascode. L 8 keeps it in
+saturation with the summing nodes 65 mV
+low (input common mode 0.92 V) at sf with
+low resistors, and gives the rest to the
+nfet cascode} 1120 610 0 0 0.2 0.2 {}
 T {ota triode unit at vcm} 1090 830 0 0 0.2 0.2 {}
 N 1000 0 1000 90 {lab=vdd}
 N 1000 150 1000 230 {lab=pb}
@@ -110,11 +114,11 @@ N 1000 310 930 310 {lab=vcmi}
 N 930 310 930 490 {lab=vcmi}
 N 870 490 1760 490 {lab=vcmi}
 N 880 780 1760 780 {lab=vcm}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1380 120 0 0 {name=M13 W=30 L=1 nf=3 mult=1 body=vdd ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1380 260 0 0 {name=M14 W=20 L=0.35 nf=2 mult=1 body=vdd ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1380 120 0 0 {name=M13 W=10 L=1 nf=1 mult=3 body=vdd ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1380 260 0 0 {name=M14 W=10 L=0.35 nf=1 mult=2 body=vdd ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1380 420 0 0 {name=M15 W=2 L=1 nf=1 mult=1 body=vss ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1400 700 0 0 {name=R2 L=7 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1380 840 0 0 {name=M16 W=3 L=0.5 nf=1 mult=1 body=vss ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 700 0 0 {name=R2 L=8 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1380 840 0 0 {name=M16 W=3 L=0.5 nf=1 mult=1 body=vss ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1380 700 0 0 {name=l2 lab=vss}
 T {ota load unit} 1490 110 0 0 0.2 0.2 {}
 T {ota cascode unit} 1490 250 0 0 0.2 0.2 {}
@@ -135,11 +139,11 @@ N 960 340 1400 340 {lab=vbnc}
 N 1360 340 1360 420 {lab=vbnc}
 N 1360 780 1360 840 {lab=vcm}
 N 1400 360 1460 360 {lab=vbnc}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1780 120 0 0 {name=M17 W=30 L=1 nf=3 mult=1 body=vdd ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1780 260 0 0 {name=M18 W=20 L=0.35 nf=2 mult=1 body=vdd ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1780 560 0 0 {name=M19 W=8 L=0.4 nf=4 mult=1 body=vss ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1780 700 0 0 {name=M20 W=20 L=0.5 nf=4 mult=1 body=vss ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1780 840 0 0 {name=M21 W=3 L=0.5 nf=1 mult=1 body=vss ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1780 120 0 0 {name=M17 W=10 L=1 nf=1 mult=3 body=vdd ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1780 260 0 0 {name=M18 W=10 L=0.35 nf=1 mult=2 body=vdd ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1780 560 0 0 {name=M19 W=2 L=0.4 nf=1 mult=4 body=vss ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1780 700 0 0 {name=M20 W=5 L=0.5 nf=1 mult=4 body=vss ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1780 840 0 0 {name=M21 W=3 L=0.5 nf=1 mult=1 body=vss ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {ota load unit} 1890 110 0 0 0.2 0.2 {}
 T {ota cascode unit} 1890 250 0 0 0.2 0.2 {}
 T {input unit at vcmi puts the cascode
