@@ -261,6 +261,118 @@ output, and simulated nothing. The numbers follow that review.
        over the corners and 66.9 at the worst crossing.
      - Row ota_pm_cal (at least 60 degrees) at every corner.
 
+Review of the signed-off converter
+----------------------------------
+
+The converter as signed off, with mdac_core drawn and extracted and the other
+leaf cells on their schematics, was read by one reviewer who had no part in
+it. The reviewer ran four short ngspice decks of its own (stage 1 over range,
+the flash's real load on stage 6, the ota deck with the next stage in pass),
+the short benches at mixed-process crossings of the supply and temperature
+ranges, and one clean-clone CI run (29 min 5 s, about 190 CPU minutes).
+Findings 21 to 29 follow the plan's numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - In pass, the stage logic opens scp and scn, so the calibration load
+       is out and the stage in front drives the next stage's Cf alone. The
+       reviewer's deck gave 62.2 degrees at ss_cold, against 67.6 in
+       calibration sampling and 72.8 in normal sampling, and no row measured
+       it.
+     - serious
+     - The load stays open in pass, and the ota bench measures that case:
+       the next stage's Cs samples vcm through dz, smpi, scp and scn open.
+       The extracted core gives 62.2 to 67.9 degrees at the locked corners.
+     - Row ota_pm_pass (at least 60 degrees) at every corner, and
+       ``make crossings``.
+   * - 22
+     - The noise estimate took the sampled noise as 2kT/(Cs+Cf). The top
+       plates open first, so each side freezes the charge noise of Cs, Cf
+       and Cp together, which raises the variance by 1 + Cp/(Cs+Cf), about
+       1.7 times with the measured Cp of 178 fF.
+     - minor
+     - The model takes 2kT(Cs+Cf+Cp)/(Cs+Cf)^2 with the Cp that its .noise
+       deck measures. The input-referred noise of a stage sample at tt rose
+       from 243 to 291 uV rms.
+     - tests/test_parameters.py (test_sampled_noise_counts_the_summing_node),
+       and the model rows.
+   * - 23
+     - model_agree compares two rms errors that quantisation dominates, so
+       an uncorrelated model error up to about 0.33 LSB rms would pass its
+       0.15 LSB.
+     - minor
+     - The adc bench prints the code-by-code difference of the model and
+       the transistors over the same 32 conversions.
+     - Row model_codes (rms of the difference at most 0.5 LSB) at every
+       corner.
+   * - 24
+     - The settle bench stepped d = 0 alone, with its switches driven
+       straight from sources, so the references never switched or drooped,
+       and stage 1's comparators and logic were absent.
+     - minor
+     - Stage 1 is the whole stage, its switches driven through the stage
+       logic from the phases. Three runs: d = 0 forced at 0.2 V, and a
+       full-scale 0.5 V either way, where the comparators decide d = +1 or
+       -1 and Cs switches onto a reference. The row takes the slowest.
+     - Row settle at every corner. At tt the d = +-1 steps take 14.7 ns
+       against 14.3 ns for d = 0, and the reference droops by 0.3 mV.
+   * - 25
+     - The locked corners pair slow nfets with slow pfets and fast with
+       fast. At sf the chain's cm_error reached 26.0 mV, and the
+       converter's cal_cm_shift missed at one mixed corner.
+     - serious
+     - The bias replicas did not copy the extracted core, whose devices the
+       kit shifts by their single-finger width; with the replicas fixed, the
+       top-plate nfet's charge at sf left the tail cascode short of headroom.
+       The replicas now take the core's extracted form, the top-plate nfet
+       is W 4 and the headroom resistor L 8 (doc/failures.rst, Common mode
+       at the mixed-process corners).
+     - ``make crossings`` and ``make comp-corners`` at sf and fs at both
+       supply and temperature ends (doc/crossings.rst,
+       doc/comp_corners.rst), and the adc bench once at two of them.
+   * - 26
+     - A clean-clone CI run took about 190 CPU minutes, over the 180 of the
+       budget and near 100 of the 120 minutes of a 2-core machine.
+     - serious
+     - The benches, not the checks, were made cheaper (doc/failures.rst,
+       Converter at trtol 1 and the entries beside it).
+     - Two clean-clone CI runs, with their CPU and wall time in the README.
+   * - 27
+     - ota, mdac_core, bias and stage_logic were typed out by Python, and
+       every sheet, the hand-written ones too, held no wire at all.
+     - minor
+     - The sheets are the sources and are drawn by hand with wires; the
+       writers are gone. Each redrawn netlist was compared with the last
+       generated one by netgen with the kit's setup: ota 48 devices,
+       mdac_core 75, comparator 33, stage_logic 126, bias 41, each a unique
+       match with no property error. ``make sheets`` exports the pictures
+       in the datasheet.
+     - lvs of mdac_core; fault pfet_cascode_bias, which now patches
+       xschem/ota.sch and the layout.
+   * - 28
+     - xschem/xschemrc read PDK, and netlisting stopped with exit 10 where
+       only PDK_ROOT was set.
+     - minor
+     - PDK defaults to sky130A.
+     - ``env -u PDK make netlist``.
+   * - 29
+     - At one mixed-process crossing a comparator sample gave no figure:
+       its NAND latch started at mid-rail, and at the first edge its output
+       rose and fell again, which the decision-delay reading took as two
+       changes.
+     - minor
+     - The comp bench starts both latches in the state of their first
+       decision. The converter fixture does the same for every comparator.
+     - ``make comp-corners`` at the crossings.
+
 Review of the calibration engine and model
 ------------------------------------------
 
