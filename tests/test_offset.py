@@ -212,8 +212,8 @@ def comp_corner_run(folder, skip=None):
 def test_comp_corner_page(tmp_path):
     comp_corner_run(tmp_path)
     target = tmp_path / "page.rst"
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "comp_corners.py"), str(tmp_path), str(target)],
-                            capture_output=True, text=True, cwd=ROOT)
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "comp_corners.py"), str(tmp_path), str(target),
+                             "tt,ss_cold,ss_hot,ff_hot"], capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 0, result.stderr
     text = target.read_text()
     # ff_hot's worst sample is 43 mV, 15 mV inside +58
@@ -224,9 +224,18 @@ def test_comp_corner_page(tmp_path):
     assert ff_hot[4] == pytest.approx(15.0)
 
 
+def test_comp_corner_page_without_corners_fails(tmp_path):
+    comp_corner_run(tmp_path)
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "comp_corners.py"), str(tmp_path),
+                             str(tmp_path / "page.rst")], capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode != 0
+    assert not (tmp_path / "page.rst").exists()
+
+
 def test_comp_corner_page_with_a_missing_sample_fails(tmp_path):
     comp_corner_run(tmp_path, skip=("ss_hot", 12))
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "comp_corners.py"), str(tmp_path),
-                             str(tmp_path / "page.rst")], capture_output=True, text=True, cwd=ROOT)
+                             str(tmp_path / "page.rst"), "tt,ss_cold,ss_hot,ff_hot"], capture_output=True, text=True,
+                            cwd=ROOT)
     assert result.returncode != 0
     assert not (tmp_path / "page.rst").exists()
