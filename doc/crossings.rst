@@ -26,7 +26,7 @@ them.
 The mixed-process crossings take the passives that gave the larger
 cm_error, low at every one, and sf at 85 C and 1.62 V is also run with
 them high, where ota_pm is highest. Every figure below comes from one
-run of ``make crossings`` on commit c377f7b, which writes a scratch
+run of ``make crossings`` on commit 556c63c, which writes a scratch
 configuration that adds these corners to signoff/gaincal.toml and runs
 ``signoff sim`` on each testbench with no mismatch. The comp testbench
 therefore gives one nominal comparator, whose offset is not judged
@@ -268,7 +268,7 @@ every testbench, and the other blocks from their schematics.
      - 0.80
 
 The adc testbench, the whole converter with the engine, was run once at
-the two crossings below on commit c377f7b, with mdac_core extracted.
+the two crossings below on commit 556c63c, with mdac_core extracted.
 
 .. list-table:: Whole converter (adc)
    :header-rows: 1
