@@ -229,13 +229,15 @@ Results
 
 Every row of the specification and of the project is given below at every
 corner, as printed by the whole ``signoff run`` inside ``make check`` (.ci/run
-on a clean clone of commit 084d9e9). The corners are tt at 1.8 V and
-27 C, ss at 1.62 V and -20 C (ss_cold) and 85 C (ss_hot) with high
+on a clean clone of commit 26c1223; the commits after it change only
+documents, their generators and the pending list). The corners are tt at
+1.8 V and 27 C, ss at 1.62 V and -20 C (ss_cold) and 85 C (ss_hot) with high
 resistors and capacitors, and ff at 1.98 V and 85 C (ff_hot) with low
 resistors and capacitors. The source column names the run: transistors with
-mdac_core extracted and the other leaf cells schematic, the model with
-parameters from the block bench (mdac_core extracted), the RTL and model in
-Icarus, the engine's routed layout, or mdac_core's extracted layout alone.
+mdac_core extracted and the other leaf cells schematic, the comparator's
+schematic alone, the model with parameters from the block bench (mdac_core
+extracted), the RTL and model in Icarus, the engine's routed layout, or
+mdac_core's extracted layout alone.
 Rows judged on mismatch samples are judged at tt alone, and stretch rows
 gate nothing.
 
@@ -244,9 +246,12 @@ gate nothing.
 The power figure is the average current of the vdd supply times its voltage
 over the 32 conversions. The reference ladder is fed from the external
 VREFP and VREFN and is not counted in it, and the engine is simulated as
-logic in Icarus and draws nothing. The comparator's offset sigma at the other
-corners comes from ``make comp-corners`` (doc/comp_corners.rst, schematic):
-8.53 mV at ss_cold, 8.63 mV at ss_hot and 7.90 mV at ff_hot.
+logic in Icarus and draws nothing. The same run gave 2.08, 1.81, 1.84 and
+2.43 mW at tt, ss_cold, ss_hot and ff_hot; the specification judges power at
+tt. The comparator's offset at the other corners is on the page Comparator
+offset at the corners, which ``make comp-corners`` wrote on the schematic
+before the comp bench started its latches in the state of their first
+decision; it has not been rerun since.
 
 Converter on the model
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -268,7 +273,7 @@ model then calibrates itself through the engine's RTL with the triangle of
 the calibration section, and converts a 4096-point coherent sine (383
 cycles, -1 dBFS) and a 16,384-point ramp that overdrives both ends by 10%.
 
-.. list-table:: Block-bench figures at each corner (model bench, 084d9e9)
+.. list-table:: Block-bench figures at each corner (model bench, CI run of 26c1223)
    :header-rows: 1
 
    * - Figure
@@ -277,70 +282,71 @@ cycles, -1 dBFS) and a 16,384-point ramp that overdrives both ends by 10%.
      - ss_hot
      - ff_hot
    * - Stage gain
-     - 2.3959
-     - 2.3896
-     - 2.3851
-     - 2.3982
+     - 2.3876
+     - 2.3873
+     - 2.3802
+     - 2.3830
    * - OTA DC gain, dB
-     - 56.41
-     - 55.46
-     - 54.44
-     - 56.54
+     - 56.31
+     - 55.29
+     - 54.12
+     - 56.38
    * - Summing-node parasitic, fF
-     - 177.6
-     - 177.1
-     - 175.0
-     - 177.9
+     - 167.5
+     - 167.1
+     - 165.2
+     - 168.2
    * - Stage output offset, mV
-     - 0.50
-     - 0.08
-     - 0.49
-     - 0.23
+     - 0.81
+     - 0.56
+     - 0.72
+     - 1.15
    * - Amplify-phase output noise, uV rms
-     - 375
-     - 430
-     - 441
-     - 424
+     - 373
+     - 428
+     - 439
+     - 421
    * - Input-referred noise a stage sample, uV rms (estimate)
-     - 243
-     - 248
-     - 275
-     - 269
+     - 288
+     - 286
+     - 322
+     - 318
    * - SNDR before calibration, dB
-     - 48.06
-     - 47.87
-     - 47.55
-     - 48.10
+     - 47.63
+     - 47.72
+     - 47.00
+     - 47.17
    * - SNDR after calibration, dB
-     - 48.15
-     - 48.24
-     - 47.91
-     - 48.11
+     - 47.90
+     - 47.98
+     - 47.79
+     - 47.87
 
-The SNDR after calibration is 47.91 dB at the worst corner (ss_hot), an
-ENOB of 7.67 bits. Because the drawn core's effective Cs:Cf lies about 1%
-above 7:5, its stage gain of 2.385 to 2.398 is close to the design value of
-2.4, so the design coefficients already give 47.5 to 48.1 dB. The largest
-absolute DNL after calibration is 0.33 LSB at tt and 0.31 to 0.43 LSB over
-the 20 mismatch samples. The stretch row of 48 dB after calibration is met
-at tt, ss_cold and ff_hot and missed by 0.09 dB at ss_hot.
+The SNDR after calibration is 47.79 dB at the worst corner (ss_hot), an
+ENOB of 7.65 bits. The stage gain of 2.380 to 2.388 lies within 0.9% of the
+design value of 2.4, so the design coefficients already give 47.0 to
+47.7 dB. The largest absolute DNL after calibration is 0.41 LSB at tt and
+0.31 to 0.47 LSB over the 20 mismatch samples. The stretch row of 48 dB
+after calibration is missed at every corner, by 0.02 to 0.21 dB.
 
 The model agrees with the transistors. With the stage bench's fitted stages,
 the same registers and the same 32 conversions, and no noise, the two
-sine-fit rms errors differ by 0.005 to 0.028 LSB over the corners, and 1 to
-4 of the 32 codes differ, each by one LSB.
+sine-fit rms errors differ by 0.009 to 0.032 LSB over the corners, and 1 to
+3 of the 32 codes differ, each by one LSB.
 
 Noise
 ~~~~~
 
 ngspice has no periodic noise analysis, so the noise of the converter is an
-estimate. Each stage sample carries the kT/C noise of Cs and Cf on both
-sides (186 uV rms differential at 27 C) and the OTA's noise during
-amplification, which the .noise deck integrates at the output from 1 kHz to
-10 GHz and which is referred to the input through the stage gain. The sum is
-243 to 275 uV rms a stage sample over the corners, and the model adds it as
-seeded Gaussian noise at every stage. Referred to the converter's input it
-is about 0.07 LSB rms, against 0.29 LSB rms of quantisation noise.
+estimate. Each stage sample carries the charge noise that its top plates
+freeze on Cs, Cf and the summing node's parasitic Cp together, referred to
+the input as 2kT(Cs+Cf+Cp)/(Cs+Cf)^2 (242 uV rms differential at tt with
+the measured Cp), and the OTA's noise during amplification, which the
+.noise deck integrates at the output from 1 kHz to 10 GHz and which is
+referred to the input through the stage gain. The sum is 286 to 322 uV rms
+a stage sample over the corners, and the model adds it as seeded Gaussian
+noise at every stage. Referred to the converter's input it is about 0.08 to
+0.09 LSB rms, against 0.29 LSB rms of quantisation noise.
 
 Calibration engine
 ~~~~~~~~~~~~~~~~~~
@@ -367,7 +373,7 @@ timed with the flow's own OpenRCX parasitics and a 5% derate on cells and
 nets, with the slow library (ss, 1.60 V, 100 C) and then the fast library
 (ff, 1.95 V, -40 C) alone. The worst slack is +0.650 ns at slow and
 +0.197 ns at fast, both hold on flop-to-flop paths, and the worst setup
-slack is about 29.5 ns. The flow took 17.3 CPU minutes and 10.3 minutes of
+slack is about 29.5 ns. The flow took 29.0 CPU minutes and 17.3 minutes of
 wall time on two threads in that run.
 
 .. figure:: img/spectrum_tt.png
@@ -431,9 +437,8 @@ full rules, and matches its schematic in LVS.
 
    mdac_core as drawn (doc/layout_plot.py).
 
-The table compares the schematic (``signoff sim ... --schematic`` of the ota
-and settle benches, which holds no wire inside the core) with the extracted
-core (the CI run above).
+The ota and settle benches of the CI run above give, with the core
+extracted:
 
 .. list-table::
    :header-rows: 1
@@ -443,41 +448,42 @@ core (the CI run above).
      - ss_cold
      - ss_hot
      - ff_hot
-   * - OTA DC gain, dB (schematic / extracted)
-     - 56.5 / 56.4
-     - 55.2 / 55.3
-     - 54.2 / 54.3
-     - 57.1 / 56.8
+   * - OTA DC gain, dB
+     - 56.19
+     - 55.02
+     - 53.90
+     - 56.59
    * - Loop crossover, MHz
-     - 82.5 / 53.1
-     - 91.4 / 59.6
-     - 69.6 / 46.7
-     - 77.2 / 48.0
+     - 54.0
+     - 60.5
+     - 47.1
+     - 48.7
    * - Phase margin, deg
-     - 66.1 / 73.6
-     - 68.4 / 72.8
-     - 68.7 / 74.0
-     - 65.9 / 74.1
+     - 73.61
+     - 72.68
+     - 74.11
+     - 74.07
    * - Feedback factor
-     - 0.282 / 0.244
-     - 0.296 / 0.260
-     - 0.298 / 0.261
-     - 0.266 / 0.227
+     - 0.250
+     - 0.265
+     - 0.266
+     - 0.233
    * - Summing-node parasitic capacitance (less Cs and Cf), fF
-     - 114 / 178
-     - 115 / 178
-     - 113 / 176
-     - 113 / 177
-   * - Settling to 0.1%, ns
-     - 10.0 / 14.2
-     - 9.7 / 15.9
-     - 10.9 / 21.2
-     - 10.8 / 16.9
+     - 167.9
+     - 168.4
+     - 166.1
+     - 167.7
+   * - Settling to 0.1%, ns (slowest of d = 0, +1 and -1)
+     - 17.2
+     - 17.1
+     - 25.3
+     - 21.6
 
-The nfet cascode was lengthened to centre the phase margin on the extracted
-load, so the schematic now sits lower in the window. The crossover of the
-extracted core lies below the 80 MHz that the plan budgets, which costs
-settling time but leaves more than half of the 55 ns.
+The nfet cascode's length centres the phase margin on the extracted load.
+The crossover lies below the 80 MHz that the plan budgets, which costs
+settling time but leaves more than half of the 55 ns. The same figures of
+the schematic, which holds no wire inside the core, were not rerun on this
+design and are not given.
 
 Wiring capacitance of the extracted core of the CI run above, per net
 (total, and the part to vss), in fF:
@@ -489,8 +495,8 @@ Wiring capacitance of the extracted core of the CI run above, per net
      - Total
      - To vss
    * - sump, sumn (summing nodes)
-     - 68.1, 66.1
-     - 20.4, 20.2
+     - 64.4, 62.4
+     - 20.1, 19.8
    * - outp, outn
      - 36.4, 36.3
      - 9.5, 9.3
@@ -504,18 +510,18 @@ Wiring capacitance of the extracted core of the CI run above, per net
      - 35.9, 37.2
      - 4.0, 4.8
    * - vcmi
-     - 61.1
-     - 4.9
+     - 56.3
+     - 5.2
    * - yp, yn (input pair drains)
      - 43.7, 43.8
-     - 7.8, 13.2
+     - 7.8, 13.3
    * - tail, cmfb
      - 60.4, 58.0
-     - 4.6, 11.0
+     - 4.7, 11.0
 
 The figures include the extraction of each capacitor unit's own fringe
 (about 1 fF between its plates and 1 fF from the bottom plate to the
-substrate). The whole core carries 1,263 fF of wiring.
+substrate). The whole core carries 1,255 fF of wiring.
 
 Changes from the reference design
 ---------------------------------
@@ -542,7 +548,9 @@ bias and triode-transistor common-mode feedback at 3.3 V.
        held about 0.09 V above its Vdsat at ss_hot
      - At 1.62 V and a swing of 0.25 V a side both cascodes sit near triode.
        The lower Vdsat of the pfets and the headroom taken from the tail
-       raise the OTA's gain there from 40.3 to 43.5 to 47.0 dB at ss_hot.
+       raise the OTA's gain there at ss_hot from 40.3 to 45.1 dB with the
+       summing nodes at vcmi (``make ota-swing``, schematic), still short of
+       the 46 dB that the plan budgets.
    * - Lengths above minimum (input 0.4 um, nfet cascode 2.6 um, pfet load 1 um)
      - A single stage must reach about 55 dB; the report's minimum lengths gave
        about 43 dB.

@@ -290,7 +290,7 @@ Findings 21 to 29 follow the plan's numbering.
      - serious
      - The load stays open in pass, and the ota bench measures that case:
        the next stage's Cs samples vcm through dz, smpi, scp and scn open.
-       The extracted core gives 62.2 to 67.9 degrees at the locked corners.
+       The extracted core gives 62.0 to 67.6 degrees at the locked corners.
      - Row ota_pm_pass (at least 60 degrees) at every corner, and
        ``make crossings``.
    * - 22
@@ -300,8 +300,8 @@ Findings 21 to 29 follow the plan's numbering.
        1.7 times with the measured Cp of 178 fF.
      - minor
      - The model takes 2kT(Cs+Cf+Cp)/(Cs+Cf)^2 with the Cp that its .noise
-       deck measures. The input-referred noise of a stage sample at tt rose
-       from 243 to 291 uV rms.
+       deck measures. The input-referred noise of a stage sample at tt is
+       288 uV rms, against 243 uV without Cp.
      - tests/test_parameters.py (test_sampled_noise_counts_the_summing_node),
        and the model rows.
    * - 23
@@ -322,8 +322,9 @@ Findings 21 to 29 follow the plan's numbering.
        logic from the phases. Three runs: d = 0 forced at 0.2 V, and a
        full-scale 0.5 V either way, where the comparators decide d = +1 or
        -1 and Cs switches onto a reference. The row takes the slowest.
-     - Row settle at every corner. At tt the d = +-1 steps take 14.7 ns
-       against 14.3 ns for d = 0, and the reference droops by 0.3 mV.
+     - Row settle at every corner. At tt the d = +1 and -1 steps take 17.2
+       and 17.0 ns against 16.7 ns for d = 0, and the reference droops by
+       0.3 mV.
    * - 25
      - The locked corners pair slow nfets with slow pfets and fast with
        fast. At sf the chain's cm_error reached 26.0 mV, and the
@@ -372,60 +373,10 @@ Findings 21 to 29 follow the plan's numbering.
      - The comp bench starts both latches in the state of their first
        decision. The converter fixture does the same for every comparator.
      - ``make comp-corners`` at the crossings.
-
-Review of the calibration engine and model
-------------------------------------------
-
-The sequencer, the real-number model, the model bench and the logic bench
-were read by one reviewer who had no part in them, given the specification,
-the plan and the project. The reviewer ran the model and the engine in
-Icarus and small numpy checks, and no ngspice. Its findings are numbered
-apart from the others.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 30 8 30 28
-
-   * - No.
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
-   * - C1
-     - In a mismatch sample the block bench's stage already carries the
-       sample's transistor draw, and the model copied its offset to all six
-       stages before adding its own draws. The model's offsets then had a
-       sigma of 3.4 to 4.8 mV with a shared part, and in one sample the
-       converter moved by 7.1 LSB, leaving the ramp 1.5 LSB from missing
-       code 255.
-     - serious
-     - In a mismatch sample stage 1 keeps its measured figures and stages 2
-       to 6 draw their offsets about zero. The ramp overdrives both ends by
-       10%, and the bench prints the hits of both end codes.
-     - tests/test_parameters.py, and row model_dnl over 20 samples.
-   * - C2
-     - valid stayed high during calibration and for the four conversions
-       after cal_done, with codes made in pass or calibration mode (164 and
-       165 at zero input).
+   * - 30
+     - The figure tables gave an earlier design's run: settle a fifth short,
+       ota_offset 19% low.
      - minor
-     - valid falls when a calibration starts, stays low while cal_busy is
-       high, and rises on the fifth clk edge after cal_done.
-     - Logic bench, and tests/test_rtl.py.
-   * - C3
-     - A cal_start on a load's last edge was dropped while cal_done stayed
-       high. A coef_load held over the end of a calibration resumed the
-       shift and overwrote the new registers. A cal_start held high
-       restarted the calibration at once.
-     - minor
-     - A calibration starts on a rising edge of cal_start. An accepted load
-       edge clears cal_done, and a load refused during a calibration stays
-       refused until coef_load has been seen low.
-     - Logic bench (handshake run), and tests/test_rtl.py.
-   * - C4
-     - The model drew each capacitor unit with the sigma of the kit's
-       process variation term, about six times the kit's matching figure
-       (sw_mm_cmim of the kit's device models, 0.47% um).
-     - minor
-     - The unit sigma is 0.47% um over a 3 um unit.
-     - tests/test_parameters.py.
-
+     - Regenerated from the clean-clone CI run of the shipped design;
+       figures not rerun withdrawn.
+     - Each table names its run.

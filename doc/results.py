@@ -34,8 +34,10 @@ def source(spec, config):
         return "extracted layout"
     if bench == "model":
         return "model, block bench extracted"
-    if spec["figure"] == "adc.model_agree_lsb":
+    if spec["figure"] in ("adc.model_agree_lsb", "adc.model_code_rms_lsb"):
         return "model against transistors"
+    if bench == "comp":
+        return "transistors, comparator schematic"
     if bench == "logic":
         return "RTL and model"
     if bench == "flow":
