@@ -270,7 +270,8 @@ it. The reviewer ran four short ngspice decks of its own (stage 1 over range,
 the flash's real load on stage 6, the ota deck with the next stage in pass),
 the short benches at mixed-process crossings of the supply and temperature
 ranges, and one clean-clone CI run (29 min 5 s, about 190 CPU minutes).
-Findings 21 to 29 follow the plan's numbering.
+Findings 21 to 29 follow the plan's numbering. Finding 30 came later, from
+rerunning the benches of the shipped design against its documents.
 
 .. list-table::
    :header-rows: 1
@@ -380,3 +381,60 @@ Findings 21 to 29 follow the plan's numbering.
      - Regenerated from the clean-clone CI run of the shipped design;
        figures not rerun withdrawn.
      - Each table names its run.
+
+Review of the calibration engine and model
+------------------------------------------
+
+The sequencer, the real-number model, the model bench and the logic bench
+were read by one reviewer who had no part in them, given the specification,
+the plan and the project. The reviewer ran the model and the engine in
+Icarus and small numpy checks, and no ngspice. Its findings are numbered
+apart from the others.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - In a mismatch sample the block bench's stage already carries the
+       sample's transistor draw, and the model copied its offset to all six
+       stages before adding its own draws. The model's offsets then had a
+       sigma of 3.4 to 4.8 mV with a shared part, and in one sample the
+       converter moved by 7.1 LSB, leaving the ramp 1.5 LSB from missing
+       code 255.
+     - serious
+     - In a mismatch sample stage 1 keeps its measured figures and stages 2
+       to 6 draw their offsets about zero. The ramp overdrives both ends by
+       10%, and the bench prints the hits of both end codes.
+     - tests/test_parameters.py, and row model_dnl over 20 samples.
+   * - C2
+     - valid stayed high during calibration and for the four conversions
+       after cal_done, with codes made in pass or calibration mode (164 and
+       165 at zero input).
+     - minor
+     - valid falls when a calibration starts, stays low while cal_busy is
+       high, and rises on the fifth clk edge after cal_done.
+     - Logic bench, and tests/test_rtl.py.
+   * - C3
+     - A cal_start on a load's last edge was dropped while cal_done stayed
+       high. A coef_load held over the end of a calibration resumed the
+       shift and overwrote the new registers. A cal_start held high
+       restarted the calibration at once.
+     - minor
+     - A calibration starts on a rising edge of cal_start. An accepted load
+       edge clears cal_done, and a load refused during a calibration stays
+       refused until coef_load has been seen low.
+     - Logic bench (handshake run), and tests/test_rtl.py.
+   * - C4
+     - The model drew each capacitor unit with the sigma of the kit's
+       process variation term, about six times the kit's matching figure
+       (sw_mm_cmim of the kit's device models, 0.47% um).
+     - minor
+     - The unit sigma is 0.47% um over a 3 um unit.
+     - tests/test_parameters.py.
+

@@ -28,9 +28,9 @@ about 9.5 raw bits, which the engine scales to 8.
 The figures below were printed by .ci/run on a clean clone of commit
 26c1223, by the whole `signoff run` of each configuration inside
 `make check`; the commits after it change only documents, their
-generators and the pending list. The table is
-printed from that run's values.csv files by `doc/results.py RUN --markdown`,
-which also writes doc/results.rst for the datasheet. In the source column,
+generators and the pending list. The table is printed from that run's
+values.csv files by `doc/results.py RUN --markdown`, which also writes
+doc/results.rst for the datasheet. In the source column,
 "transistors, core extracted" means ngspice with mdac_core, the core of
 every stage (OTA, capacitors and switches), extracted from its drawn layout
 (capacitance only) and the other leaf cells (comparator, stage_logic, bias,
@@ -114,9 +114,10 @@ Each block's shortest bench was also run once at fourteen crossings of the
 specification's ranges, the mixed-process corners sf and fs among them
 (`make crossings`, mdac_core extracted, on 556c63c, whose circuits and
 benches are those of 26c1223), and the adc bench once at two of them. Every
-row was met there. The thinnest margins were ota_pm at 74.68 degrees (slow nfet, fast
-pfet, 85 C, 1.62 V, passives high) and cm_error at 17.99 mV (fast nfet,
-slow pfet, -20 C, 1.62 V, passives low), and settle took 12.1 to 30.9 ns.
+row was met there. The thinnest margins were ota_pm at 74.68 degrees (slow
+nfet, fast pfet, 85 C, 1.62 V, passives high) and cm_error at 17.99 mV
+(fast nfet, slow pfet, -20 C, 1.62 V, passives low), and settle took 12.1
+to 30.9 ns.
 doc/crossings.rst gives every figure.
 
 The stretch row model_sndr_stretch (48 dB after calibration) is missed at
@@ -145,9 +146,10 @@ Not met, and listed in signoff/pending:
 
 Run times on this machine (eight cores):
 
-- The whole of .ci/run on a clean clone of 26c1223, with nothing else
-  running: 47 min 41 s of wall time and 276 CPU minutes (16,416 s user,
-  161 s system), exit 0, with both configurations ending in SIGNOFF PASS.
+- The whole of .ci/run on a clean clone of 26c1223, with no other
+  simulation running: 47 min 41 s of wall time and 276 CPU minutes
+  (16,416 s user, 161 s system), exit 0, with both configurations ending in
+  SIGNOFF PASS.
   This is over the project's budget of about 180 CPU minutes and 30 minutes
   on eight cores; a 2-core machine would need at least 138 minutes, over
   the 120 that CI allows.
